@@ -1,0 +1,160 @@
+# Waveform measurements for the benches' post scripts
+
+namespace eval measure {}
+
+proc measure::fail {message} {
+    error "measure: $message"
+}
+
+# read a wrdata file: columns "t v1 t v2 ...", keep time and each value column
+proc measure::read_table {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set rows {}
+    set width -1
+    foreach line [split [read $channel] "\n"] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                close $channel
+                fail "$path: not a number: $word"
+            }
+        }
+        if {$width < 0} {
+            set width [llength $words]
+        } elseif {[llength $words] != $width} {
+            close $channel
+            fail "$path: ragged line: $line"
+        }
+        set row [list [lindex $words 0]]
+        foreach {time value} $words {
+            lappend row $value
+        }
+        lappend rows $row
+    }
+    close $channel
+    if {[llength $rows] < 2} {
+        fail "$path holds no waveform"
+    }
+    return $rows
+}
+
+# integrate v*cos and v*sin over [t1, t2] by the trapezoid rule; returns {amplitude phase_deg}
+proc measure::iq {rows column freq t1 t2} {
+    set twopi [expr {2.0 * acos(-1.0)}]
+    set sum_i 0.0
+    set sum_q 0.0
+    set previous {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $t1 || $t > $t2} continue
+        set v [lindex $row $column]
+        set ci [expr {$v * cos($twopi * $freq * $t)}]
+        set cq [expr {$v * sin($twopi * $freq * $t)}]
+        if {$previous ne ""} {
+            lassign $previous tp ip qp
+            set sum_i [expr {$sum_i + 0.5 * ($ci + $ip) * ($t - $tp)}]
+            set sum_q [expr {$sum_q + 0.5 * ($cq + $qp) * ($t - $tp)}]
+        }
+        set previous [list $t $ci $cq]
+    }
+    if {$previous eq ""} {
+        fail "no samples between $t1 and $t2"
+    }
+    set span [expr {$t2 - $t1}]
+    set a [expr {2.0 * $sum_q / $span}]
+    set b [expr {2.0 * $sum_i / $span}]
+    # v = a*sin(wt) + b*cos(wt) = A*sin(wt + phase)
+    list [expr {hypot($a, $b)}] [expr {atan2($b, $a) * 180.0 / acos(-1.0)}]
+}
+
+proc measure::wrap {degrees} {
+    expr {$degrees - 360.0 * round($degrees / 360.0)}
+}
+
+# phase of column b against column a over the last whole cycles before t_end
+proc measure::phase {rows column_a column_b freq cycles t_end} {
+    set t1 [expr {$t_end - $cycles / double($freq)}]
+    if {$t1 < [lindex $rows 0 0]} {
+        fail "the waveform is shorter than $cycles cycles"
+    }
+    set a [lindex [iq $rows $column_a $freq $t1 $t_end] 1]
+    set b [lindex [iq $rows $column_b $freq $t1 $t_end] 1]
+    wrap [expr {$b - $a}]
+}
+
+# time from t_release until every later whole cycle stays within dB_limit and
+# deg_limit of the mean of the last final_cycles; a cycle's end time counts
+proc measure::settling {rows column freq t_release db_limit deg_limit final_cycles} {
+    set period [expr {1.0 / $freq}]
+    set t_last [lindex $rows end 0]
+    set count [expr {int(floor(($t_last - $t_release) / $period + 1e-9))}]
+    if {$count < $final_cycles + 1} {
+        fail "only $count whole cycles after the release"
+    }
+    set cycles {}
+    for {set k 0} {$k < $count} {incr k} {
+        set t1 [expr {$t_release + $k * $period}]
+        lappend cycles [list [expr {$t1 + $period}] {*}[iq $rows $column $freq $t1 [expr {$t1 + $period}]]]
+    }
+    set amp 0.0
+    set x 0.0
+    set y 0.0
+    foreach cycle [lrange $cycles end-[expr {$final_cycles - 1}] end] {
+        lassign $cycle t a p
+        set amp [expr {$amp + $a / $final_cycles}]
+        set x [expr {$x + cos($p * acos(-1.0) / 180.0)}]
+        set y [expr {$y + sin($p * acos(-1.0) / 180.0)}]
+    }
+    set final_phase [expr {atan2($y, $x) * 180.0 / acos(-1.0)}]
+    if {$amp <= 0} {
+        fail "the final cycles have no amplitude"
+    }
+    set settled $t_release
+    foreach cycle $cycles {
+        lassign $cycle t a p
+        set db [expr {$a > 0 ? abs(20.0 * log10($a / $amp)) : 1e9}]
+        set deg [expr {abs([wrap [expr {$p - $final_phase}]])}]
+        if {$db > $db_limit || $deg > $deg_limit} {
+            set settled $t
+        }
+    }
+    expr {$settled - $t_release}
+}
+
+# THD in percent of one vector from ngspice's fourier output, which gives it on
+# the line after the vector's heading
+proc measure::fourier_thd {text vector} {
+    set found {}
+    set lines [split $text "\n"]
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        if {[regexp -nocase "^\\s*Fourier analysis for ${vector}:" [lindex $lines $k]]} {
+            set next [lindex $lines [expr {$k + 1}]]
+            if {![regexp -nocase {THD:\s*([^\s%]+)\s*%} $next -> value] || ![string is double -strict $value]} {
+                fail "fourier heading without a THD figure: $next"
+            }
+            set found $value
+        }
+    }
+    if {$found eq ""} {
+        fail "no fourier analysis of $vector in the log"
+    }
+    return $found
+}
+
+# the last "name = number" of a log
+proc measure::logged {text name} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp "^\\s*${name}\\s*=\\s*(\\S+)" $line -> value]} {
+            set found $value
+        }
+    }
+    if {$found eq "" || ![string is double -strict $found]} {
+        fail "the log prints no number for $name"
+    }
+    return $found
+}

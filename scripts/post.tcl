@@ -1,0 +1,49 @@
+#!/usr/bin/env tclsh
+# Post-processing of the wake, tran and thd benches
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+proc read_file {path} {
+    if {[catch {open $path r} channel]} {
+        error "post: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc post {bench folder} {
+    set log [read_file [file join $folder run.log]]
+    switch -- $bench {
+        wake {
+            set rows [measure::read_table [file join $folder wave.txt]]
+            set tone [measure::logged $log tone_hz]
+            set release [measure::logged $log pd_fall_s]
+            set wake [measure::settling $rows 1 $tone $release 0.5 3.0 3]
+            puts [format "wake_us = %.4f" [expr {$wake * 1e6}]]
+        }
+        tran {
+            set rows [measure::read_table [file join $folder wave.txt]]
+            set tone [measure::logged $log tone_hz]
+            set t_end [lindex $rows end 0]
+            puts [format "phase_deg = %.3f" [measure::phase $rows 1 2 $tone 5 $t_end]]
+        }
+        thd {
+            puts [format "thd_pct = %.5f" [measure::fourier_thd $log vod]]
+        }
+        default {
+            error "post: unknown bench $bench"
+        }
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[llength $::argv] != 1 || ![info exists ::env(SIGNOFF_DIR)]} {
+        puts stderr "usage: SIGNOFF_DIR=FOLDER tclsh scripts/post.tcl wake|tran|thd"
+        exit 2
+    }
+    if {[catch {post [lindex $::argv 0] $::env(SIGNOFF_DIR)} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

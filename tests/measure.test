@@ -1,0 +1,110 @@
+# Tests of the waveform measurements
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+set cases [file join $root tests cases post]
+set pi [expr {acos(-1.0)}]
+
+# rows {t vid vod} of a tone at freq: vid unit sine, vod with amplitude and phase from a proc of t
+proc tone_rows {freq t_end step amplitude_of phase_of} {
+    set rows {}
+    for {set t 0.0} {$t <= $t_end + 1e-15} {set t [expr {$t + $step}]} {
+        set w [expr {2.0 * acos(-1.0) * $freq * $t}]
+        set a [$amplitude_of $t]
+        set p [expr {[$phase_of $t] * acos(-1.0) / 180.0}]
+        lappend rows [list $t [expr {sin($w)}] [expr {$a * sin($w + $p)}]]
+    }
+    return $rows
+}
+
+proc constant_02 {t} { return 0.02 }
+proc lag_90 {t} { return -90.0 }
+proc lead_90 {t} { return 90.0 }
+proc lag_45 {t} { return -45.0 }
+
+test iq-known {a 20 mV tone lagging 90 degrees reads 20 mV and -90 degrees} -body {
+    set rows [tone_rows 5e6 1e-6 1e-10 constant_02 lag_90]
+    lassign [measure::iq $rows 2 5e6 0.2e-6 1e-6] amplitude phase
+    list [expr {abs($amplitude - 0.02) < 2e-5}] [expr {abs($phase + 90.0) < 0.2}]
+} -result {1 1}
+
+test phase-sign {a lead reads +90 and a lag -90} -body {
+    set lag [measure::phase [tone_rows 5e6 1e-6 1e-10 constant_02 lag_90] 1 2 5e6 5 1e-6]
+    set lead [measure::phase [tone_rows 5e6 1e-6 1e-10 constant_02 lead_90] 1 2 5e6 5 1e-6]
+    list [expr {abs($lag + 90.0) < 0.2}] [expr {abs($lead - 90.0) < 0.2}]
+} -result {1 1}
+
+test phase-half {a 45 degree lag reads -45, not -90} -body {
+    set lag [measure::phase [tone_rows 2.5e6 2e-6 2e-10 constant_02 lag_45] 1 2 2.5e6 5 2e-6]
+    expr {abs($lag + 45.0) < 0.2}
+} -result 1
+
+# amplitude rising as 1 - exp(-(t - 1 us)/0.5 us) after a release at 1 us:
+# within 0.5 dB after 0.5 us * ln(1/(1 - 10^(-0.5/20))) = 1.44 us
+proc rising {t} {
+    if {$t < 1e-6} { return 0.0 }
+    expr {1.0 - exp(-($t - 1e-6) / 0.5e-6)}
+}
+proc still {t} { return 0.0 }
+
+test settling-amplitude {an exponential envelope settles 1.44 us after release, within a cycle} -body {
+    set rows [tone_rows 5e6 8e-6 1e-9 rising still]
+    set wake [measure::settling $rows 2 5e6 1e-6 0.5 3.0 3]
+    expr {abs($wake - 1.44e-6) < 0.2e-6}
+} -result 1
+
+# amplitude wrong until 2 us and phase wrong until 3 us after release, then the reverse
+proc amp_until_2 {t} { expr {$t < 3e-6 ? 0.5 : 1.0} }
+proc phase_until_3 {t} { expr {$t < 4e-6 ? 10.0 : 0.0} }
+proc amp_until_3 {t} { expr {$t < 4e-6 ? 0.5 : 1.0} }
+proc phase_until_2 {t} { expr {$t < 3e-6 ? 10.0 : 0.0} }
+
+test settling-order {the later of the amplitude and phase misses counts, in both orders} -body {
+    set first [measure::settling [tone_rows 5e6 8e-6 1e-9 amp_until_2 phase_until_3] 2 5e6 1e-6 0.5 3.0 3]
+    set second [measure::settling [tone_rows 5e6 8e-6 1e-9 amp_until_3 phase_until_2] 2 5e6 1e-6 0.5 3.0 3]
+    list [expr {abs($first - 3e-6) < 1e-9}] [expr {abs($second - 3e-6) < 1e-9}]
+} -result {1 1}
+
+test settling-short {a record with too few cycles fails} -body {
+    measure::settling [tone_rows 5e6 1.5e-6 1e-9 rising still] 2 5e6 1e-6 0.5 3.0 3
+} -returnCodes error -match glob -result {*whole cycles*}
+
+test thd-read {the THD of vod is read from ngspice's fourier output} -body {
+    set channel [open [file join $cases fourier_out.txt]]
+    set text [read $channel]
+    close $channel
+    measure::fourier_thd $text vod
+} -result 13.6104
+
+test thd-garbled {a garbled THD figure fails} -body {
+    set channel [open [file join $cases fourier_garbled.txt]]
+    set text [read $channel]
+    close $channel
+    measure::fourier_thd $text vod
+} -returnCodes error -match glob -result {*without a THD figure*}
+
+test thd-missing {a log without the fourier heading fails} -body {
+    set channel [open [file join $cases fourier_missing.txt]]
+    set text [read $channel]
+    close $channel
+    measure::fourier_thd $text vod
+} -returnCodes error -match glob -result {*no fourier analysis*}
+
+test table-garbled {a waveform file with a bad number fails} -body {
+    set path [makeFile "0 1 0 2\n1e-9 x 1e-9 2\n" garbled_wave.txt]
+    measure::read_table $path
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-missing {a missing waveform file fails} -body {
+    measure::read_table [file join $cases absent_wave.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test logged-missing {a figure the log does not print fails} -body {
+    measure::logged "tone_hz = 1e6\n" pd_fall_s
+} -returnCodes error -match glob -result {*no number*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
