@@ -1,9 +1,12 @@
 * common test fixture of the whole cell
-* Expects .param code (0 to 7) and the nodes sip, sin (input sources), pds (power-down
-* source, dvdd level), iref fed by the bench. Test controls are held off.
+* A bench includes this, then sets its own .param values after it (the last
+* definition wins), and drives sip, sin (input sources), pds (power-down,
+* dvdd level) and iref.
+.param code=3 ramp=0 tmshort=0 atben=0 atbsel0=0 atbsel1=0 ratb=1g
 
-Vvdd vdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+* supplies; with ramp=1 vdd rises in 2 us and dvdd 5 us after it
+Vvdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 2u {vdd})
+Vdvdd dvdd 0 dc {dvdd} pwl(0 {dvdd*(1-ramp)} {1n+7u*ramp} {dvdd*(1-ramp)} {1u+7u*ramp} {dvdd})
 
 * reference from its own supply
 Vrsup rsup 0 {vdd}
@@ -16,9 +19,9 @@ Rsn sin inn 1k
 Clp outp 0 1p
 Cln outn 0 1p
 
-* control bits through 100 Ohm
+* control bits through 100 Ohm; a transient starts them at 0 and sets them at
+* 10 ns with 1 ns edges, op and ac take the dc value
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
-* a transient starts from 0 and sets them at 10 ns; op and ac take the dc value
 Vc0 c0s 0 dc {dvdd*bit0} pwl(0 0 10n 0 11n {dvdd*bit0})
 Vc1 c1s 0 dc {dvdd*bit1} pwl(0 0 10n 0 11n {dvdd*bit1})
 Vc2 c2s 0 dc {dvdd*bit2} pwl(0 0 10n 0 11n {dvdd*bit2})
@@ -27,17 +30,22 @@ Rc1 c1s code1 100
 Rc2 c2s code2 100
 Rpd pds pd 100
 
-* test controls off
-Vtm tms 0 0
-Rts tms tm_short 100
-Rae tms atb_en 100
-Rs0 tms atb_sel0 100
-Rs1 tms atb_sel1 100
+* test controls
+Vts tss 0 dc {dvdd*tmshort} pwl(0 0 10n 0 11n {dvdd*tmshort})
+Vae aes 0 dc {dvdd*atben} pwl(0 0 10n 0 11n {dvdd*atben})
+Vs0 s0s 0 dc {dvdd*atbsel0} pwl(0 0 10n 0 11n {dvdd*atbsel0})
+Vs1 s1s 0 dc {dvdd*atbsel1} pwl(0 0 10n 0 11n {dvdd*atbsel1})
+Rts tss tm_short 100
+Rae aes atb_en 100
+Rs0 s0s atb_sel0 100
+Rs1 s1s atb_sel1 100
 
-* ATB pad, idle
+* ATB pad: a high-impedance meter unless a bench forces it
 Vatb atbs 0 {vdd/2}
-Ratb atbs atb 10meg
+Ratb atbs atb {ratb}
 
+.include cells/palm_core.spice
+.include cells/palm_phase.spice
 Xdut inp inn outp outn iref code0 code1 code2 pd tm_short atb_en atb_sel0 atb_sel1 atb dvdd vdd 0 palm_phase
 
 * cap_cmim of the same size as C, to measure C at the corner

@@ -5,10 +5,10 @@
 * 8/20u: long and wide, so the z sink follows IB to 1% at code 0
 XMib ib ib vdd vdd sg13_hv_pmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* bias the sink, with the z cascode bias stacked on it
+* sink bias
 * 8/20u: same as the input diode
 XMnp casn ib vdd vdd sg13_hv_pmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 1/1u: half the z cascode at half its current, so the sink sees its own Vgs as Vds
+* 1/1u: in the master's feed, off in power-down with it
 XMnc casn casn nbias vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 8/20u: sink master
 XMnb nbias nbias vss vss sg13_hv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -21,16 +21,18 @@ XMpc2 casp casp casptop vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u 
 XMpcn casp nbias vss vss sg13_hv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * follow the input
+* Self-heating is off on every HBT: at a few uA it is far below 0.1 K, and the model's
+* thermal node returns NaN at zero current, as in power-down.
 * The cascode gate rides on the stack top, so the follower's Vce is two Vbe less one body-raised Vgs at any supply.
-XQ1 col1 y emit1 vss npn13G2 Nx=1
+XQ1 col1 y emit1 vss npn13G2 Nx=1 selft=0
 * 4/1u: a wider cascode adds Vce but loads the stack top and slows the y path
 XMf vdd top col1 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 16/10u: 4*IB, short enough to keep the emitter node near 20 fF
 XMe emit1 nbias vss vss sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * stack the diodes
-XQ2 mid mid emit1 vss npn13G2 Nx=1
-XQ3 top top mid vss npn13G2 Nx=1
+XQ2 mid mid emit1 vss npn13G2 Nx=1 selft=0
+XQ3 top top mid vss npn13G2 Nx=1 selft=0
 * 3/10u: fixed 0.75*IB share of the stack current
 XMs top ib vdd vdd sg13_hv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
@@ -40,7 +42,7 @@ XMtd tr tr vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMto top tr vdd vdd sg13_hv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * follow onto x
-XQ4 colx top x vss npn13G2 Nx=1
+XQ4 colx top x vss npn13G2 Nx=1 selft=0
 Xwc colx vss cparasitic c=5f
 
 * copy the collector current to z
@@ -60,8 +62,8 @@ Xwm colx vss cparasitic c=2f
 * two copies of the 8/20u sink master, because f0 follows this current and a single 16u device runs 2% high
 XMzs1 zsink nbias vss vss sg13_hv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMzs2 zsink nbias vss vss sg13_hv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 2/1u: cascode, keeps the large sink drain off z
-XMzc z casn zsink vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 2/1u: cascode, keeps the large sink drain off z; its gate on y puts the sink drain one Vgs below the input
+XMzc z y zsink vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * load the loop nodes
 Xwt top vss cparasitic c=3f

@@ -35,6 +35,7 @@ XRr2 inn vcm vss rhigh w=0.5u l=360u
 XCr vcm vss cap_cmim w=20u l=20u
 
 * steering pair; its tail is an IB copy from the bias DAC, so the correction stays a fixed share of the stack current
-XMs1 svp db ibs vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMs2 svn vcm ibs vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* a rising vod - vid lifts db and draws more trim current from the N half
+XMs1 svp vcm ibs vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMs2 svn db ibs vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends dcservo

@@ -34,6 +34,10 @@ XMN_sn foldn inn tails vss sg13_hv_nmos w=48u l=0.45u ng=8 as=10.92p ad=9.12p ps
 XMN_tailf tailf vbn vss vss sg13_hv_nmos w=432u l=6u ng=36 as=85.68p ad=82.08p ps=470.3u pd=445.7u $ matched to the S tail
 XMN_fp foldn fbp tailf vss sg13_hv_nmos w=48u l=0.45u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ 48u limits the summing-node load
 XMN_fn foldp fbn tailf vss sg13_hv_nmos w=48u l=0.45u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* spare pair on the F tail, held off by vcn while the summing nodes sit near the input; if they fall below vcn it
+* keeps the fold currents balanced, so the CMFB keeps control and the cell cannot latch with pair F cut off
+XMN_ap foldp vcn tailf vss sg13_hv_nmos w=24u l=0.45u ng=4 as=5.04p ad=5.04p ps=30.5u pd=30.5u
+XMN_an foldn vcn tailf vss sg13_hv_nmos w=24u l=0.45u ng=4 as=5.04p ad=5.04p ps=30.5u pd=30.5u
 
 * folding sources
 * The fold current is balanced against tails, sinks and half the CMFB tail

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan of the cell was reviewed before any design work by reading and arithmetic, with
+single-device ngspice checks on the kit models where a number decided a finding. A second
+reading of the plan and the specification added cases S1 to S4. The table gives each
+finding with its failing case, severity, the fix, and the test or run that covers it. A
+row, bench or pending key named here is in ``signoff/palm_phase.toml``,
+``signoff/palm_phase.limits.toml`` or ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - An output CMFB referenced to the input common mode fixes the x follower's emitter
+       while the diode stack fixes its base, so every millivolt of common-mode offset moves
+       the follower current, and f0, by about 4%.
+     - blocker
+     - The CMFB reference is a blend of the input common mode (0.8) and the summing-node
+       common mode (0.2). The summing nodes integrate any common-mode z current to zero,
+       which holds each x follower at 2*IB.
+     - Rows ``f0_ratio`` and ``tune``; project row ``xfollower_current`` (device probes in
+       the f0 bench, every corner); project row ``f0_ratio_mismatch``.
+   * - R2
+     - The npn13G2 mismatch model draws one area error an instance, 2.66 mV of Vbe sigma,
+       so four loop junctions a half give 22 mV of differential offset at 3 sigma.
+     - blocker
+     - The offset servo (dcservo) nulls vod - vid at DC through the diode-stack currents.
+       Its input pairs are large MOS devices; the loop HBTs stay at one instance.
+     - Row ``offset`` (30 samples); row ``pm_servo``.
+   * - R3
+     - Bias gates pulled to their rails in power-down take the x follower's collector to
+       vdd with its emitter near VDD/2: 1.65 V at tt, above the 1.5 V row and the
+       open-base breakdown.
+     - major
+     - In power-down the collector and base of the x follower are tied to its emitter by
+       sg13_hv switches, and the mirror's supply switches open.
+     - Row ``hbt_vce`` (tran bench, through power-down, every corner).
+   * - R4
+     - The z-mirror pole at the x follower's collector was missing from the magnitude
+       budget. A 20/1 um mirror puts it at 0.047 of f0 and 1.12 dB of error.
+     - major
+     - Small mirror input devices with the power-down switches in their sources, so the
+       collector node carries no switch. The mirror's ratio error enters alpha and R'x
+       alike and does not move f0.
+     - Row ``mag_err``; the cccii bench prints the z-mirror pole over f0.
+   * - R5
+     - With vdd up and dvdd absent, level-shifter latches float: power-down and test
+       controls undefined, crowbar current. Eight dvdd inputs had seven shifters.
+     - major
+     - Eight lvlup latches; dvddok forces them to their safe state and powers the cell down
+       while dvdd is absent.
+     - tran bench (vdd 5 us before dvdd) prints the supply current before dvdd arrives.
+   * - R6
+     - The CMFB loop had no net that a bench could open.
+     - major
+     - palm_core brings the op-amp outputs (aop, aon) out apart from the cell outputs.
+     - Rows ``pm_dm`` and ``pm_cm``.
+   * - R7
+     - An input short that ties still-driven pins to a divider leaves 25 to 30% of the
+       upstream differential on the input.
+     - minor
+     - inshort opens series gates from the pins and ties the internal inputs to VDD/2.
+     - offset bench applies 10 mV of upstream offset during the short.
+   * - R8
+     - A switch cannot open a constant reference current: the iref pin rose to 4 V.
+     - minor
+     - The iref input branch of biasdac is never switched.
+     - ipd bench prints the iref pin voltage in power-down.
+   * - R9
+     - The f0 arithmetic was off (R'x/Rx of 1.03 to 1.04, 1.75% of f0 per degree of lag,
+       3.5 degrees of lag at 100 MHz GBW).
+     - minor
+     - R'x/Rx at most 1.05, GBW at least 120 MHz.
+     - Rows ``f0_ratio`` and ``tune``; ``make errterms`` compares Eq. (10) and (15) of the
+       reference paper with the whole cell.
+   * - R10
+     - No bench was named for the stretch rows.
+     - minor
+     - Benches ibmon and f0temp.
+     - Rows ``ibmon`` and ``f0_temp``.
+   * - R11
+     - Repeated loop HBTs load the loop nodes and the collector node; the magnitude row
+       fails at 1.13 to 1.26 dB.
+     - major
+     - Loop HBTs at one instance, offset moved to dcservo, every Rx-path pole kept high.
+     - Row ``mag_err``; row ``f0_ratio``.
+   * - R12
+     - A mismatched z copy ratio was expected to spread f0 by 13% at 3 sigma.
+     - major
+     - The copy ratio enters alpha and R'x alike (Iz = k*Ix, Ix at DC = 2*IB/k), so f0
+       does not follow it. A mismatched ratio still shifts the loop offset, which the
+       servo nulls.
+     - Project row ``f0_ratio_mismatch`` (30 samples at tt); row ``offset``.
+   * - R13
+     - Breaking the loop at the CMFB's inner nodes leaves a second common-mode loop closed,
+       so pm_cm would pass or fail regardless of the real margin.
+     - major
+     - pm_dm and pm_cm are measured by injection at the aop/aon to outp/outn break.
+     - Rows ``pm_dm`` and ``pm_cm``.
+   * - R14
+     - After a supply ramp with power-down held, nothing charges the outputs and summing
+       nodes, so the first wake puts up to 2.6 V across the x follower.
+     - major
+     - In power-down each output and summing node is held at its own input pin by a
+       transmission gate.
+     - Row ``hbt_vce`` (tran bench: supply ramp, then the first wake).
+   * - S1
+     - The servo's correction current, if biased from a fixed current, is a different
+       share of the stack current at each code: sized for code 7 it starves the stack at
+       code 0, sized for code 0 it covers only about 4 mV at code 7.
+     - major
+     - The servo's steering pair runs from an IB copy of biasdac (ibs), and the conveyor
+       copies the trim current into the stack at a fixed ratio, so the correction range
+       is the same share at every code.
+     - Project rows ``offset_code0`` and ``offset_code7`` (offset bench, 30 samples).
+   * - S2
+     - After a long power-down the servo's integrating capacitor has leaked (0.6 V in 1 s
+       at ff, 85 C), and a short wake cannot re-null the offset.
+     - major
+     - Not built: a fast servo phase at every wake. The power-down leakage of the
+       integrator node is listed as open.
+     - Pending key ``servo-fast-wake``.
+   * - S3
+     - With the CMFB sense resistors tied to the op-amp's own outputs inside the block, the
+       common-mode probe does not break the CMFB loop.
+     - major
+     - The sense inputs are ports of opamp (senp, senn) and palm_core ties them to the
+       cell outputs, on the far side of the probe.
+     - Row ``pm_cm``.
+   * - S4
+     - The binding rows are specified on extracted transistors, and a schematic-only
+       configuration can pass a magnitude row that the drawn cell would miss.
+     - major
+     - Not built: the layout and its configurations of kind analog come with the second
+       release.
+     - Pending key ``layout-core``.
