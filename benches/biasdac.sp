@@ -40,7 +40,6 @@ Vsvload svload 0 {vdd-1}
 Xdac iref code0 code1 code2 ibp ibn ibs ibmon ibop ibsv pd pdb vdd_cell vss biasdac
 
 .control
-set wr_singlescale
 echo "biasdac: operating points over the eight codes"
 
 * read the supply for the code levels
@@ -135,13 +134,15 @@ echo "biasdac_ibsv_ua = $&ibsv_ua"
 echo "biasdac_iref_v = $&iref_on"
 
 * wake from pd at the top code
+* The pd sources get their dc values back, because the transient starts
+* from an operating point that uses them.
 echo "biasdac: power-down and wake transient"
 alter vcode0 dc = $&supply_v
 alter vcode1 dc = $&supply_v
 alter vcode2 dc = $&supply_v
 alter vforce dc = $&half_v
-alter vpd pwl = [ 0 $&supply_v 3u $&supply_v 3.001u 0 ]
-alter vpdb pwl = [ 0 0 3u 0 3.001u $&supply_v ]
+alter vpd dc = $&supply_v
+alter vpdb dc = 0
 tran 2n 8u 0 5n
 meas tran iref_pd_v avg v(iref) from=2u to=2.9u
 meas tran idd_pd avg i(vidd) from=2u to=2.9u

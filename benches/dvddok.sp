@@ -1,6 +1,6 @@
 dvddok block bench
 .include cells/dvddok.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 abstol=1e-13
 
 * supplies
 * vdd ramps over 2 us, dvdd follows 5 us later and is removed at 200 us
@@ -15,6 +15,13 @@ Rpdin pdin_src pdin 1k
 Xwpdin pdin vss cparasitic c=10f
 
 Xdetect dvdd pdin pd pdb ok okb vdd_cell vss dvddok
+
+* second copy on a floating dvdd of 0.1 pF
+Cfloat float_dvdd vss 0.1p
+Rfloat float_dvdd vss 10meg
+Xfloat float_dvdd pdin float_pd float_pdb float_ok float_okb supply vss dvddok
+Xwfloatok float_ok vss cparasitic c=30f
+Xwfloatokb float_okb vss cparasitic c=100f
 
 * next-stage loads
 Xwok ok vss cparasitic c=30f
@@ -37,6 +44,14 @@ if ok_ramp_max < low
   if ok_up > high
     let ramp_ok = 1
   end
+end
+
+* ok on the floating copy
+meas tran float_ok_max max v(float_ok)
+meas tran float_dvdd_max max v(float_dvdd)
+let float_ok = 0
+if float_ok_max < low
+  let float_ok = 1
 end
 
 * pd and pdb in each state
@@ -83,6 +98,8 @@ end
 echo "dvddok_ramp_ok = $&ramp_ok"
 echo "dvddok_ok_ramp_max_v = $&ok_ramp_max"
 echo "dvddok_threshold_v = $&dvdd_at_rise"
+echo "dvddok_float_ok = $&float_ok"
+echo "dvddok_float_dvdd_v = $&float_dvdd_max"
 echo "dvddok_pd_ok = $&pd_ok"
 echo "dvddok_i_absent_na = $&i_absent_na"
 echo "dvddok_i_present_na = $&i_present_na"

@@ -52,5 +52,14 @@ Xdut inp inn outp outn iref code0 code1 code2 pd tm_short atb_en atb_sel0 atb_se
 XCref cref 0 cap_cmim w=57.7u l=57.7u
 Vcref cref 0 dc 0 ac 1
 
+* starting guesses for the operating point
+* The summing nodes, the servo integrator and the iref pin are fed only by
+* small currents, so Newton needs a start near the real state; the tolerance
+* is eased from 1e-4 for the same reason. At tt, seven of the eight codes were
+* solved again at 1e-4 from that start and matched in every printed digit.
+.nodeset v(iref)=1 v(xdut.xbias.mirror)=0.75 v(xdut.xcore.sump)={vdd/2} v(xdut.xcore.sumn)={vdd/2}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.xsv.db)={vdd/2} v(xdut.xcore.xop.cms)={vdd/2}
+.option reltol=1e-3
+
 * thermal voltage at the run's temperature
 Bvt vt 0 v=1.380649e-23*(temper+273.15)/1.602176634e-19

@@ -23,8 +23,7 @@ Xshort pinp pinn inp inn en enb vdd_cell vss inshort
 Xloadp inp vss cparasitic c=200f
 Xloadn inn vss cparasitic c=200f
 
-* on resistance copy
-* A 1 uA draw from inp of a second copy, with its pins held at VDD/2.
+* on resistance copy, closed, pins at VDD/2 and 1 uA drawn from inp
 Vhalf half 0 {vdd/2}
 Vclosed closed 0 {vdd}
 Xron half half ron_inp ron_inn vss closed supply vss inshort

@@ -33,7 +33,7 @@ meas tran rise_delay_b trig v(a) val=$&half_logic rise=1 td=150n targ v(yb) val=
 meas tran fall_delay_b trig v(a) val=$&half_logic fall=1 td=150n targ v(yb) val=$&half_supply rise=1 td=20u
 
 * static current in each state, both supplies
-* Windows end 20 us after each edge, because the cut-off leg nodes settle slowly.
+* Each window ends 20 us after its edge, because the cut-off leg nodes settle slowly.
 let isum = i(vidd) - i(vlogic)
 meas tran i_high avg isum from=19u to=20u
 meas tran i_low avg isum from=39u to=40u
@@ -45,6 +45,16 @@ let rise_ns = rise_delay*1e9
 let fall_ns = fall_delay*1e9
 let rise_b_ns = rise_delay_b*1e9
 let fall_b_ns = fall_delay_b*1e9
+let delay_ns = rise_ns
+if fall_ns > delay_ns
+  let delay_ns = fall_ns
+end
+if rise_b_ns > delay_ns
+  let delay_ns = rise_b_ns
+end
+if fall_b_ns > delay_ns
+  let delay_ns = fall_b_ns
+end
 let ioff = abs(i_high)
 if abs(i_low) > ioff
   let ioff = abs(i_low)
@@ -63,6 +73,7 @@ echo "lvlup_delay_rise_ns = $&rise_ns"
 echo "lvlup_delay_fall_ns = $&fall_ns"
 echo "lvlup_delay_rise_b_ns = $&rise_b_ns"
 echo "lvlup_delay_fall_b_ns = $&fall_b_ns"
+echo "lvlup_delay_ns = $&delay_ns"
 echo "lvlup_ioff_na = $&ioff_na"
 echo "lvlup_forced = $&forced"
 .endc

@@ -1,0 +1,65 @@
+* palm-phase dvdd detector
+
+.subckt dvddok dvdd pdin pd pdb ok okb vdd vss
+
+* weak pull-up stack
+* Twelve 0.15/60u devices with their gates on dvdd. The stack is the only
+* static path while dvdd is up (under 10 nA), and it alone releases ok when
+* dvdd is lost, so its length trades idle current against that delay.
+XPup1 up1 dvdd vdd vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup2 up2 dvdd up1 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup3 up3 dvdd up2 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup4 up4 dvdd up3 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup5 up5 dvdd up4 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup6 up6 dvdd up5 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup7 up7 dvdd up6 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup8 up8 dvdd up7 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup9 up9 dvdd up8 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup10 up10 dvdd up9 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup11 up11 dvdd up10 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+XPup12 sense dvdd up11 vdd sg13_hv_pmos w=0.15u l=60u as=0.08p ad=0.08p ps=1.3u pd=1.3u
+
+* dvdd sense device
+* 2/1u against the hold device puts the threshold near 0.8 V
+XNsense sense dvdd vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
+
+* absent-state hold
+* While ok is low this device holds sense at vdd, because the stack charges
+* its own channel too slowly after a supply ramp. 0.3/10u is weak enough
+* for the sense device to win only once dvdd is up.
+XPhold sense ok vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* floating dvdd clamp
+* The stack gates couple a floating dvdd up with vdd, far enough to read
+* as present, so dvdd is pulled to vss while okb is high. Minimum-width
+* stack devices keep that coupling small enough for the clamp to win.
+XNclamp dvdd okb vss vss sg13_hv_nmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
+
+* ramp coupling
+* Sense is coupled to vdd and ok to vss, so that ok starts low whatever
+* loads it while the supply is still below a threshold. 5/5u is about
+* 37 fF, several times the nodes' own capacitance.
+XCramp vdd sense cap_cmim w=5u l=5u
+XCok ok vss cap_cmim w=5u l=5u
+
+* ok and okb
+* 0.3/2u input stage limits the crowbar while sense crosses over
+XPok ok sense vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XNok ok sense vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XPokb okb ok vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XNokb okb ok vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+
+* pd is pdin or okb
+XPnor1 nor_mid pdin vdd vdd sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+XPnor2 pdb okb nor_mid vdd sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+XNnor1 pdb pdin vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XNnor2 pdb okb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XPpd pd pdb vdd vdd sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+XNpd pd pdb vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+
+* wire loads
+Xw1 sense vss cparasitic c=5f
+Xw2 pd vss cparasitic c=20f
+Xw3 pdb vss cparasitic c=20f
+
+.ends dvddok
