@@ -2,7 +2,7 @@
 * A bench includes this, then sets its own .param values after it (the last
 * definition wins), and drives sip, sin (input sources), pds (power-down,
 * dvdd level) and iref.
-.param code=3 ramp=0 tmshort=0 atben=0 atbsel0=0 atbsel1=0 ratb=1g
+.param code=3 ramp=0 tmshort=0 atben=0 atbsel0=0 atbsel1=0 ratb=1g settled=0
 
 * supplies; with ramp=1 vdd rises in 2 us and dvdd 5 us after it
 Vvdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 2u {vdd})
@@ -20,21 +20,22 @@ Clp outp 0 1p
 Cln outn 0 1p
 
 * control bits through 100 Ohm; a transient starts them at 0 and sets them at
-* 10 ns with 1 ns edges, op and ac take the dc value
+* 10 ns with 1 ns edges (with settled=1 it starts at the set value), op and ac
+* take the dc value
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
-Vc0 c0s 0 dc {dvdd*bit0} pwl(0 0 10n 0 11n {dvdd*bit0})
-Vc1 c1s 0 dc {dvdd*bit1} pwl(0 0 10n 0 11n {dvdd*bit1})
-Vc2 c2s 0 dc {dvdd*bit2} pwl(0 0 10n 0 11n {dvdd*bit2})
+Vc0 c0s 0 dc {dvdd*bit0} pwl(0 {dvdd*bit0*settled} 10n {dvdd*bit0*settled} 11n {dvdd*bit0})
+Vc1 c1s 0 dc {dvdd*bit1} pwl(0 {dvdd*bit1*settled} 10n {dvdd*bit1*settled} 11n {dvdd*bit1})
+Vc2 c2s 0 dc {dvdd*bit2} pwl(0 {dvdd*bit2*settled} 10n {dvdd*bit2*settled} 11n {dvdd*bit2})
 Rc0 c0s code0 100
 Rc1 c1s code1 100
 Rc2 c2s code2 100
 Rpd pds pd 100
 
 * test controls
-Vts tss 0 dc {dvdd*tmshort} pwl(0 0 10n 0 11n {dvdd*tmshort})
-Vae aes 0 dc {dvdd*atben} pwl(0 0 10n 0 11n {dvdd*atben})
-Vs0 s0s 0 dc {dvdd*atbsel0} pwl(0 0 10n 0 11n {dvdd*atbsel0})
-Vs1 s1s 0 dc {dvdd*atbsel1} pwl(0 0 10n 0 11n {dvdd*atbsel1})
+Vts tss 0 dc {dvdd*tmshort} pwl(0 {dvdd*tmshort*settled} 10n {dvdd*tmshort*settled} 11n {dvdd*tmshort})
+Vae aes 0 dc {dvdd*atben} pwl(0 {dvdd*atben*settled} 10n {dvdd*atben*settled} 11n {dvdd*atben})
+Vs0 s0s 0 dc {dvdd*atbsel0} pwl(0 {dvdd*atbsel0*settled} 10n {dvdd*atbsel0*settled} 11n {dvdd*atbsel0})
+Vs1 s1s 0 dc {dvdd*atbsel1} pwl(0 {dvdd*atbsel1*settled} 10n {dvdd*atbsel1*settled} 11n {dvdd*atbsel1})
 Rts tss tm_short 100
 Rae aes atb_en 100
 Rs0 s0s atb_sel0 100
@@ -59,7 +60,12 @@ Vcref cref 0 dc 0 ac 1
 * solved again at 1e-4 from that start and matched in every printed digit.
 .nodeset v(iref)=1 v(xdut.xbias.mirror)=0.75 v(xdut.xcore.sump)={vdd/2} v(xdut.xcore.sumn)={vdd/2}
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.xsv.db)={vdd/2} v(xdut.xcore.xop.cms)={vdd/2}
+.nodeset v(xdut.xok.sense)=0 v(xdut.ok)={vdd} v(xdut.okb)=0 v(xdut.pdi)=0 v(xdut.pdbi)={vdd}
 .option reltol=1e-3
+
+* Gear integration stalled at the dvdd ramp (timestep too small at the input
+* follower while power-down lifts); trapezoidal integration runs through it.
+.option method=trap
 
 * thermal voltage at the run's temperature
 Bvt vt 0 v=1.380649e-23*(temper+273.15)/1.602176634e-19

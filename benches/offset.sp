@@ -1,6 +1,6 @@
 offset bench: differential output offset in input-short mode, read at the ATB pad
 .include fixture.inc
-.param code=3 tmshort=1 atben=1 atbsel0=0
+.param code=3 tmshort=1 atben=1 atbsel0=0 settled=1
 Iref rsup iref dc 2u
 * 10 mV of upstream offset stays applied through the source resistance
 Vip sip 0 {vdd/2+5m}

@@ -38,7 +38,7 @@ let vce_next = vecmax(v(xdut.xcore.xcp.top) - v(xdut.xcore.xcp.mid))
 if vce_next > vce_max_v
   let vce_max_v = vce_next
 end
-let vce_next = vecmax(v(xdut.xcore.xcp.colx) - v(xdut.xcore.xcp.x))
+let vce_next = vecmax(v(xdut.xcore.xcp.colx) - v(outp))
 if vce_next > vce_max_v
   let vce_max_v = vce_next
 end
@@ -54,7 +54,7 @@ let vce_next = vecmax(v(xdut.xcore.xcn.top) - v(xdut.xcore.xcn.mid))
 if vce_next > vce_max_v
   let vce_max_v = vce_next
 end
-let vce_next = vecmax(v(xdut.xcore.xcn.colx) - v(xdut.xcore.xcn.x))
+let vce_next = vecmax(v(xdut.xcore.xcn.colx) - v(outn))
 if vce_next > vce_max_v
   let vce_max_v = vce_next
 end
