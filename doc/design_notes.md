@@ -1,0 +1,47 @@
+# Design notes
+
+Each entry is a design failure met while building the cell: what was seen, why, and what was changed.
+
+## Whole cell
+
+**Operating point latched with the outputs at 3.07 V.** The first whole-cell operating point had the summing nodes at 0 V, pair F cut off and both outputs near vdd, so the x followers were off and nothing could lift the summing nodes again. This is a real second state of the cell, not only a solver artefact: with pair F off, its 360 uA tail no longer loads the fold nodes and the CMFB (330 uA) cannot pull the outputs back down. A spare pair on the F tail, with its gates on the cascode bias vcn and its drains split over both fold nodes, now takes the tail current whenever the summing nodes fall below vcn. The fold currents then stay balanced, the CMFB keeps control, the outputs fall, the x followers turn on and their z current lifts the summing nodes. The z-sink cascode gate was moved from its own bias to the conveyor's y input at the same time; with both changes every code solves to the normal state.
+
+**Operating point failed at some codes.** With all blocks in place the operating point failed at codes 0, 1, 5 and 7 (gmin and source stepping both failed, first NaN at the bias DAC's mirror node). The cause was the dvdd detector: twelve 0.15/60 um devices in series carry a few nA, and Newton could not find the sense node from a cold start. The benches now give starting guesses for the sense node, ok, okb and the internal power-down lines, for the summing nodes, the servo integrator and the iref pin, and run the operating point at a relative tolerance of 1e-3. At tt every code converges; seven codes were solved again at 1e-4 from that start and agreed in every printed digit.
+
+**Transient stopped at the dvdd ramp.** The tran bench stopped with "timestep too small" at the input follower while dvdd ramped (7.7 us). Gear integration stalled there; trapezoidal integration (set in the bench fixture) runs through it.
+
+**HBT self-heating returned NaN.** The npn13G2 thermal node reported NaN at zero current, as in power-down. Self-heating is off on every loop HBT (selft=0); at a few uA it is below 0.1 K.
+
+**f0 stretch row over temperature missed.** f0temp prints 7.4 to 9.9% against the 27 C ideal. Most of it is the untrimmed f0 ratio of 0.915, which the same figure includes; the spread over -20 to 85 C is 2.5 points.
+
+## Conveyor (cccii)
+
+**z-mirror pole at 44 times f0 at the top code.** The first cut had a 4/0.5 um mirror and a series switch on the collector node. The power-down switches moved into the mirror sources and L went to 0.4 um, which gives 63 times f0 at the top code and 83 at code 3 (tt). Wider or longer mirrors measured worse; 100 times f0 is not reached.
+
+**z sink 2% high.** One 16/20 um sink against the 8/20 um master ran 2% high in the kit model; two 8/20 um instances give 1.001.
+
+**Copy-ratio match of 4.6% sigma.** The small mirror input node cannot match to 1.5%. The copy ratio enters alpha and R'x alike, so f0 spreads only 1.5% sigma from it (10 samples of the cccii bench at tt).
+
+**Input follower Vce down to 0.18 V at fast_hot.** The NMOS cascode on the follower's collector has a body-raised Vgs. Wider cascodes add about 0.12 V but slow the y path; the 4/1 um device stays. Not fixed.
+
+## Amplifier (opamp)
+
+**CMFB offset of 17 to 20 mV.** A fold-current surplus, unequal finger widths and reference drains at vdd while the sense drains sat on the fold nodes. 2 um fingers throughout the CMFB pair, NMOS cascodes with their gates on vdd, and a 2.5 uA trim sink on each output fixed it.
+
+**No DC solution at slow_cold.** The tail currents moved with the input common mode through channel-length modulation, and the amplifier could not sink the 2*IB it must sink at vout = vin. Tails and their reference went from 2 to 6 um length.
+
+**Bias deadlock after power-down.** The vbn copy needed vcp and vcp needed vbn; the vcp diode is now fed from the vcn branch.
+
+**Outputs jumped to 2.75 V at release.** About 16 pF of tail gates on vbn was charged by 10 uA; vbn is now fed by 40 uA.
+
+## Bias and control blocks
+
+**Bias DAC copies 9% low at code 0.** Narrow-width effect of lone 2 um devices against a wide input; every multi-unit device is now drawn as 2 um fingers.
+
+**iref pin collapsed to 0.2 V at wake.** Charge sharing into large cascode gates; cascodes are 1/0.5 um a unit.
+
+**Bias DAC wake of 1.7 us.** Too much capacitance on the mirror gate. Mirrors are 12 um long and the 10 uA amplifier bias is one short 21.4/3 um device, which spreads it 9.7 to 10.4 uA over the corners.
+
+**dvddok drew 2.7 uA after the vdd ramp, then 14.5 nA at fast_hot, and a floating dvdd gave a false ok.** A hold PMOS driven by ok and a MIM capacitor from the sense node to vdd fix the first; twelve 0.15/60 um devices the second; a clamp gated by okb and a MIM capacitor on ok the third.
+
+**Level-shifter static current of 1 to 6 nA.** The input inverter's thin-oxide gate leakage; it is now 0.3/0.13 um, since a longer device leaked more.
