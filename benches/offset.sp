@@ -2,6 +2,9 @@ offset bench: differential output offset in input-short mode, read at the ATB pa
 .include fixture.inc
 .param code=3 tmshort=1 atben=1 atbsel0=0 settled=1 tsel=1u
 Iref rsup iref dc 2u
+* Two of 30 mismatch samples found no operating point in test mode at 1e-3;
+* at 2e-3 they solve, and a sample solved both ways read the same to 1 uV.
+.option reltol=2e-3
 * 10 mV of upstream offset stays applied through the source resistance
 Vip sip 0 {vdd/2+5m}
 Vin sin 0 {vdd/2-5m}

@@ -49,11 +49,24 @@ XNok ok sense vss vss sg13_hv_nmos w=0.3u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XPokb okb ok vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 XNokb okb ok vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 
-* pd is pdin or okb
-XPnor1 nor_mid pdin vdd vdd sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
-XPnor2 pdb okb nor_mid vdd sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+* okb held for 150 ns after it falls
+* The shifters take their inputs only once okb releases them, so pd must stay
+* up a little longer or the cell wakes for a moment while dvdd still ramps.
+* 370/0.5u rhigh is about 1 MOhm; 12/12u cap_cmim about 0.22 pF.
+XRdel okb okd_rc vss rhigh w=0.5u l=370u
+XCdel okd_rc vss cap_cmim w=12u l=12u
+XPdl1 okd_b okd_rc vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XNdl1 okd_b okd_rc vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XPdl2 okd okd_b vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XNdl2 okd okd_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+
+* pd is pdin or okb or its held copy
+XPnor1 nor_mid pdin vdd vdd sg13_hv_pmos w=3u l=0.45u as=1.5p ad=1.5p ps=7u pd=7u
+XPnor2 nor_mid2 okb nor_mid vdd sg13_hv_pmos w=3u l=0.45u as=1.5p ad=1.5p ps=7u pd=7u
+XPnor3 pdb okd nor_mid2 vdd sg13_hv_pmos w=3u l=0.45u as=1.5p ad=1.5p ps=7u pd=7u
 XNnor1 pdb pdin vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 XNnor2 pdb okb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XNnor3 pdb okd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 XPpd pd pdb vdd vdd sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 XNpd pd pdb vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
 

@@ -2,10 +2,7 @@
 .subckt palm_phase inp inn outp outn iref code0 code1 code2 pd tm_short atb_en atb_sel0 atb_sel1 atb dvdd vdd vss
 
 * control level shifters, held safe while dvdd is absent
-* The pd shifter is never forced: dvddok already holds the cell down without
-* dvdd, and a forced pd latch would release a moment after ok rises, which
-* woke the cell for a few ns while dvdd was still ramping.
-Xlpd pd pdl pdlb vss dvdd vdd vss lvlup
+Xlpd pd pdl pdlb okb dvdd vdd vss lvlup
 Xlc0 code0 c0 c0b okb dvdd vdd vss lvlup
 Xlc1 code1 c1 c1b okb dvdd vdd vss lvlup
 Xlc2 code2 c2 c2b okb dvdd vdd vss lvlup
