@@ -28,10 +28,13 @@ pending:
 
 # gain-error terms against the whole cell, at one corner
 C ?= tt
+SIMS := build/signoff/palm_phase.sim
 errterms:
-	@mkdir -p $(BUILD)/errterms
-	signoff sim $(CONFIG) cccii f0 ac --corner $(C) > $(BUILD)/errterms/figures.txt
-	tclsh scripts/errterms.tcl $(BUILD)/errterms/figures.txt
+	@echo " $(CORNERS) " | grep -q " $(C) " || { echo "make errterms: no corner '$(C)'; corners: $(CORNERS)"; exit 2; }
+	signoff sim $(CONFIG) cccii --corner $(C) --out $(SIMS).cccii
+	signoff sim $(CONFIG) f0 --corner $(C) --samples 0 --out $(SIMS).f0
+	signoff sim $(CONFIG) ac --corner $(C) --out $(SIMS).ac
+	tclsh scripts/errterms.tcl $(foreach b,cccii f0 ac,$(SIMS).$(b)/spec/$(b)/$(C)/run.log)
 
 # one bench at one corner
 bench:

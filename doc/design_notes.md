@@ -10,6 +10,14 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Transient stopped at the dvdd ramp.** The tran bench stopped with "timestep too small" at the input follower while dvdd ramped (7.7 us). Gear integration stalled there; trapezoidal integration (set in the bench fixture) runs through it.
 
+**Power-down glitched low while dvdd ramped.** In the tran bench at slow_cold the run stopped at 7.8 us with the input follower in trouble. pd was meant to stay high until 10 us, but when ok rose the forced pd shifter let go of its safe state only then, and for those few ns pd = pdin or okb was low, so the core began to wake with dvdd at 0.88 V. Leaving the pd shifter unforced removed the glitch but let its latch power up at mid-rail, where its output stages drew 70 uA before dvdd arrived. dvddok now keeps pd up for about 150 ns after okb falls (an rhigh and a cap_cmim delay, ORed with okb), so the shifters settle first. The tran bench then runs at all three corners.
+
+**Offset bench without an operating point in two samples.** With the inputs shorted, two of 30 mismatch samples found no operating point at a relative tolerance of 1e-3. The bench now reads outp and outn in one transient (the mux flips at 1 us), so each code needs one operating point instead of four, and runs at 2e-3. A sample solved both ways read the same offset to 1 uV.
+
+**A second DC state with one summing node low.** In two of 30 mismatch samples of the f0 bench the operating point put one summing node at 0.12 V and the other at 1.13 V, with the outputs at the input common mode. Below vcn the spare pair takes the F tail and the amplifier stops seeing the summing nodes, so any pair of summing-node voltages below vcn that the z sinks can hold is a DC solution. The cell's response there is wrong (gain 4 at 1 MHz). A wake from power-down at tt moved the summing nodes of one such sample back up towards the input, so the state is not reached from the power-down holds in that run; the operating point of the f0 bench still finds it. A clamp from y to z with its gate on y held the nodes only at 0.72 V, below vcn, and did not help. Not fixed; the f0 ratio over mismatch stays an unmet stretch row.
+
+**HBT Vce of 1.58 V at fast_hot.** The tran bench reads 1.576 V at fast_hot (ff, 3.6 V, 85 C) against 1.5 V; the x follower's collector sits one mirror Vsg below 3.6 V. Not fixed in this release.
+
 **HBT self-heating returned NaN.** The npn13G2 thermal node reported NaN at zero current, as in power-down. Self-heating is off on every loop HBT (selft=0); at a few uA it is below 0.1 K.
 
 **f0 stretch row over temperature missed.** f0temp prints 7.4 to 9.9% against the 27 C ideal. Most of it is the untrimmed f0 ratio of 0.915, which the same figure includes; the spread over -20 to 85 C is 2.5 points.

@@ -1,0 +1,87 @@
+# palm-phase
+
+palm-phase is a fully differential first-order all-pass phase cell for IHP SG13G2, tuned by a bias current. It sits ahead of the demodulators in sensor readout chips and shifts the phase of a differential signal by -90 degrees at
+
+    f0 = 2*IB / (2*pi*VT*C),   C = 5 pF per half,   IB = (code+1)*Iref/8
+
+so with the 2.0 uA reference the eight codes place f0 from 0.62 to 4.9 MHz at 27 C. Each half is a current-controlled current conveyor (CCCII+) whose x-terminal resistance Rx = VT/(2*IB) sets the pole, inside the loop of a fully differential folded-cascode difference amplifier, after "Dual-Output All-Pass Filter Employing Fully-Differential Operational Amplifier and Current-Controlled Current Conveyor" (Biolkova, Kolka, Biolek), Section 2. The outputs have low impedance and follow the input common mode, so cells can be cascaded. Power-down with a fast wake serves duty-cycled chains, and a test mode lets a tester read the offset and the bias current at the ATB pad.
+
+This is the first release: every block is hand-written SPICE on the kit's devices and the whole cell is simulated in ngspice. The layout, the real-number model and the test-mode controller come later (see Pending).
+
+## Block diagram
+
+```
+             code[2:0], pd, tm_short, atb_en, atb_sel[1:0]   (dvdd logic)
+                              |
+                       8 x lvlup <--- dvddok (forces pd and test controls safe without dvdd)
+                              |
+  iref --> biasdac -- ibp, ibn (IB to each conveyor), ibs (IB to the servo), ibop, ibsv, ibmon
+                              |
+  inp, inn --> inshort --> +------------------- palm_core --------------------+
+                           |  cccii P: y=inp  x=outp  z=sump   C: sump-outn   |
+                           |  cccii N: y=inn  x=outn  z=sumn   C: sumn-outp   |
+                           |  opamp: pair S on inp/inn, pair F on sump/sumn,  |--> outp, outn
+                           |         CMFB senses outp/outn                    |
+                           |  dcservo: vod - vid at DC -> trim of both stacks |
+                           +--------------------------------------------------+
+                                   outp, outn, ibmon --> atbmux --> atb
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
+| dvdd | supply | 1.08 to 1.32 V | supply of the control inputs' logic side |
+| inp, inn | input | common mode VDD/2 | differential input, 10 mV peak at the THD test |
+| outp, outn | output | common mode follows the input | differential output, loaded with 1 pF a pin |
+| iref | input | 2.0 uA into the pin | reference current from its own supply; stays on in power-down |
+| code0, code1, code2 | input | dvdd logic | IB = (code+1)*Iref/8 |
+| pd | input | dvdd logic | high powers the cell down |
+| tm_short | input | dvdd logic | input-short test mode |
+| atb_en, atb_sel0, atb_sel1 | input | dvdd logic | ATB pad: 00 outp, 01 outn, 10 ibmon |
+| atb | inout | 0 to VDD | test bus pad |
+
+The subcircuit `palm_phase` (cells/palm_phase.spice) has these ports in the order `inp inn outp outn iref code0 code1 code2 pd tm_short atb_en atb_sel0 atb_sel1 atb dvdd vdd vss`.
+
+Some block ports differ from the plan, each for a reason:
+
+| block | ports | change and reason |
+|---|---|---|
+| opamp | `inp inn fbp fbn outp outn senp senn ibias pd pdb vdd vss` | senp, senn added: the CMFB sense resistors are tied to the cell outputs past the stability probe, so the common-mode probe opens the CMFB loop too |
+| dcservo | `inp inn outp outn svp svn ibias ibs pd pdb vdd vss` | ibs added: the steering pair runs from an IB copy, so the trim stays the same share of the stack current at every code |
+| biasdac | `iref code0 code1 code2 ibp ibn ibs ibmon ibop ibsv pd pdb vdd vss` | one fixed output each for the amplifier (ibop, 10 uA) and the servo (ibsv, 0.5 uA), and the servo's IB copy ibs |
+| dvddok | `dvdd pdin pd pdb ok okb vdd vss` | it also makes the cell's power-down, pd = pdin or not ok |
+| palm_core | `inp inn outp outn aop aon svp svn trp trn ibp ibn ibs ibop ibsv pd pdb vdd vss` | the bias lines of the blocks above |
+
+## Use
+
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU make and `signoff`, the project's sign-off tool (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` means the cell is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+| command | what it does |
+|---|---|
+| `make sim` | the main job: the whole cell at tt through `signoff sim`, f0 at each code (tune), THD and supply current |
+| `make test` | the project's own tests, then `signoff run` on signoff/palm_phase.toml, then the pending list |
+| `make bench B=NAME C=CORNER` | one bench at one corner (corners tt, slow_cold, fast_hot) |
+| `make errterms` | the conveyor's alpha, beta, R'x, Rp and Cp put through Eq. (10), (13) and (15) of the reference paper, beside the whole cell's AC (C=CORNER, default tt) |
+
+CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool, and runs `make test`. CI_TIME
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells | one hand-written subcircuit a block |
+| benches | plain ngspice decks, one a bench; fixture.inc is the common test fixture of the whole cell |
+| scripts | the gain-error terms (errterms.tcl) and the waveform measurements of the benches' post step |
+| signoff | the locked limits, the configuration and the pending list |
+| tests | tests of the scripts, with their cases |
+| doc | the design review table and the design notes |
+
+## Pending
+
+PENDING_TEXT
