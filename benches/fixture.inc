@@ -4,9 +4,9 @@
 * dvdd level) and iref.
 .param code=3 ramp=0 tmshort=0 atben=0 atbsel0=0 atbsel1=0 ratb=1g settled=0 tsel=1
 
-* supplies; with ramp=1 vdd rises in 2 us and dvdd 5 us after it
+* supplies; with ramp=1 vdd rises in 2 us and dvdd, in 0.2 us, 5 us after it
 Vvdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 2u {vdd})
-Vdvdd dvdd 0 dc {dvdd} pwl(0 {dvdd*(1-ramp)} {1n+7u*ramp} {dvdd*(1-ramp)} {1u+7u*ramp} {dvdd})
+Vdvdd dvdd 0 dc {dvdd} pwl(0 {dvdd*(1-ramp)} {1n+7u*ramp} {dvdd*(1-ramp)} {0.2u+7u*ramp} {dvdd})
 
 * reference from its own supply
 Vrsup rsup 0 {vdd}

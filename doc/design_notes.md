@@ -16,9 +16,13 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **A second DC state with one summing node low.** In two of 30 mismatch samples of the f0 bench the operating point put one summing node at 0.12 V and the other at 1.13 V, with the outputs at the input common mode. Below vcn the spare pair takes the F tail and the amplifier stops seeing the summing nodes, so any pair of summing-node voltages below vcn that the z sinks can hold is a DC solution. The cell's response there is wrong (gain 4 at 1 MHz). A wake from power-down at tt moved the summing nodes of one such sample back up towards the input, so the state is not reached from the power-down holds in that run; the operating point of the f0 bench still finds it. A clamp from y to z with its gate on y held the nodes only at 0.72 V, below vcn, and did not help. Not fixed; the f0 ratio over mismatch stays an unmet stretch row.
 
+**Input follower in trouble at every failed solve.** Failed operating points (thd at slow_cold, two offset samples) and stalled transients all named the P half's input follower. In power-down its emitter, its collector and the stack's middle node floated between junctions with no current. Three minimum switches now tie them to y in power-down, so every HBT sits at zero bias there; the thd run at slow_cold and the offset samples that had failed then solved.
+
+**Transient stalled where ok switches.** After the pd hold was added, the tt tran run stopped at 7.69 us, the moment ok snaps high while dvdd ramps over 1 us; gear, a smaller gmin, trtol and a 1e-4 tolerance stalled there too, and a 3 us ramp stalled later at the same edge. With dvdd ramping in 0.2 us (still 5 us after vdd) the run goes through. The dvdd ramp of the tran bench is 0.2 us.
+
 **HBT Vce of 1.58 V at fast_hot.** The tran bench reads 1.576 V at fast_hot (ff, 3.6 V, 85 C) against 1.5 V; the x follower's collector sits one mirror Vsg below 3.6 V. Not fixed in this release.
 
-**HBT self-heating returned NaN.** The npn13G2 thermal node reported NaN at zero current, as in power-down. Self-heating is off on every loop HBT (selft=0); at a few uA it is below 0.1 K.
+**HBT self-heating off stalled transients.** Turning self-heating off on the loop HBTs (selft=0), to silence the model's NaN message at zero current, left transients stalling where ok switches at fast_hot, always naming the input follower. With the kit's default self-heating the same run goes through; the NaN message is printed once at the first operating point and no figure depends on it.
 
 **f0 stretch row over temperature missed.** f0temp prints 7.4 to 9.9% against the 27 C ideal. Most of it is the untrimmed f0 ratio of 0.915, which the same figure includes; the spread over -20 to 85 C is 2.5 points.
 
