@@ -21,16 +21,18 @@ XMpc2 casp casp casptop vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u 
 XMpcn casp nbias vss vss sg13_hv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * follow the input
+* Self-heating is off on every HBT: at a few uA it is far below 0.1 K, and with it on
+* the operating point failed at fast_hot on the model's NaN at zero current.
 * The cascode gate rides on the stack top, so the follower's Vce is two Vbe less one body-raised Vgs at any supply.
-XQ1 col1 y emit1 vss npn13G2 Nx=1
+XQ1 col1 y emit1 vss npn13G2 Nx=1 selft=0
 * 4/1u: a wider cascode adds Vce but loads the stack top and slows the y path
 XMf vdd top col1 vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 16/10u: 4*IB, short enough to keep the emitter node near 20 fF
 XMe emit1 nbias vss vss sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * stack the diodes
-XQ2 mid mid emit1 vss npn13G2 Nx=1
-XQ3 top top mid vss npn13G2 Nx=1
+XQ2 mid mid emit1 vss npn13G2 Nx=1 selft=0
+XQ3 top top mid vss npn13G2 Nx=1 selft=0
 * 3/10u: fixed 0.75*IB share of the stack current
 XMs top ib vdd vdd sg13_hv_pmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
@@ -40,7 +42,7 @@ XMtd tr tr vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMto top tr vdd vdd sg13_hv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * follow onto x
-XQ4 colx top x vss npn13G2 Nx=1
+XQ4 colx top x vss npn13G2 Nx=1 selft=0
 Xwc colx vss cparasitic c=5f
 
 * copy the collector current to z
@@ -83,8 +85,8 @@ XMtb top pd x vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68
 
 * power-down: input follower and stack nodes tied to y
 * With no current the stack nodes float between off junctions; tying them keeps every HBT at zero bias.
-* 0.3/0.45u: minimum switches, off in normal mode
-XMty1 col1 pd y vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMty2 emit1 pd y vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMty3 mid pd y vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* 0.3/0.45u PMOS: minimum switches; NMOS ones here stalled the fast_hot wake in simulation
+XMty1 col1 pdb y vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMty2 emit1 pdb y vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMty3 mid pdb y vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 .ends cccii

@@ -52,9 +52,9 @@ XNokb okb ok vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 * okb held for 150 ns after it falls
 * The shifters take their inputs only once okb releases them, so pd must stay
 * up a little longer or the cell wakes for a moment while dvdd still ramps.
-* 370/0.5u rhigh is about 1 MOhm; 12/12u cap_cmim about 0.22 pF.
-XRdel okb okd_rc vss rhigh w=0.5u l=370u
-XCdel okd_rc vss cap_cmim w=12u l=12u
+* 37/0.5u rhigh is about 100 kOhm; 38/38u cap_cmim about 2.2 pF.
+XRdel okb okd_rc vss rhigh w=0.5u l=37u
+XCdel okd_rc vss cap_cmim w=38u l=38u
 XPdl1 okd_b okd_rc vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 XNdl1 okd_b okd_rc vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 XPdl2 okd okd_b vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u

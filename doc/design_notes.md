@@ -22,7 +22,9 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **HBT Vce of 1.58 V at fast_hot.** The tran bench reads 1.576 V at fast_hot (ff, 3.6 V, 85 C) against 1.5 V; the x follower's collector sits one mirror Vsg below 3.6 V. Not fixed in this release.
 
-**HBT self-heating off stalled transients.** Turning self-heating off on the loop HBTs (selft=0), to silence the model's NaN message at zero current, left transients stalling where ok switches at fast_hot, always naming the input follower. With the kit's default self-heating the same run goes through; the NaN message is printed once at the first operating point and no figure depends on it.
+**HBT self-heating returned NaN.** The npn13G2 thermal node reported NaN at zero current, as in power-down, and with the kit's self-heating on, a whole run failed its operating points at fast_hot (f0, ac, thd, stab and 8 of 30 offset samples). Self-heating is off on every loop HBT (selft=0); at a few uA it is below 0.1 K.
+
+**Transient stalled where the pd hold released.** With self-heating off and a 1 MOhm, 0.22 pF hold delay in dvddok, the fast_hot tran run stalled at 7.29 us, as the held copy of okb fell, again naming the input follower. Grounding the HBT thermal node through the 5-terminal device did not help; a 100 kOhm, 2.2 pF delay of the same length did, and is in the cell.
 
 **f0 stretch row over temperature missed.** f0temp prints 7.4 to 9.9% against the 27 C ideal. Most of it is the untrimmed f0 ratio of 0.915, which the same figure includes; the spread over -20 to 85 C is 2.5 points.
 
