@@ -4,9 +4,9 @@
 * dvdd level) and iref.
 .param code=3 ramp=0 tmshort=0 atben=0 atbsel0=0 atbsel1=0 ratb=1g settled=0 tsel=1
 
-* supplies; with ramp=1 vdd rises in 2 us and dvdd, in 0.2 us, 5 us after it
+* supplies; with ramp=1 vdd rises in 2 us and dvdd, in 0.5 us, 5 us after it
 Vvdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 2u {vdd})
-Vdvdd dvdd 0 dc {dvdd} pwl(0 {dvdd*(1-ramp)} {1n+7u*ramp} {dvdd*(1-ramp)} {0.2u+7u*ramp} {dvdd})
+Vdvdd dvdd 0 dc {dvdd} pwl(0 {dvdd*(1-ramp)} {1n+7u*ramp} {dvdd*(1-ramp)} {0.5u+7u*ramp} {dvdd})
 
 * reference from its own supply
 Vrsup rsup 0 {vdd}
@@ -62,6 +62,7 @@ Vcref cref 0 dc 0 ac 1
 .nodeset v(iref)=1 v(xdut.xbias.mirror)=0.75 v(xdut.xcore.sump)={vdd/2} v(xdut.xcore.sumn)={vdd/2}
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.xsv.db)={vdd/2} v(xdut.xcore.xop.cms)={vdd/2}
 .nodeset v(xdut.xok.sense)=0 v(xdut.ok)={vdd} v(xdut.okb)=0 v(xdut.pdi)=0 v(xdut.pdbi)={vdd}
+.nodeset v(xdut.xok.okd_rc)=0 v(xdut.xok.okd_b)={vdd} v(xdut.xok.okd)=0
 .option reltol=1e-3
 
 * Gear integration stalled at the dvdd ramp (timestep too small at the input

@@ -27,6 +27,11 @@ Xcore inp inn outp outn aop aon svp svn trp trn ibp ibn ibs ibop ibsv pd pdb vdd
 Clp outp 0 1p
 Cln outn 0 1p
 
+* starting guesses and tolerance for the operating point, as in the cell fixture
+.nodeset v(iref)=1 v(xbias.mirror)=0.75 v(xcore.sump)={vcm} v(xcore.sumn)={vcm}
+.nodeset v(outp)={vcm} v(outn)={vcm} v(xcore.xsv.db)={vcm} v(xcore.xop.cms)={vcm}
+.option reltol=1e-3
+
 * break between the amplifier outputs and the cell outputs
 Vap aop jp 0
 Van aon jn 0

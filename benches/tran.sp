@@ -6,7 +6,7 @@ Iref rsup iref dc 2u
 Bip sip 0 v = v(vdd) / 2 + 5m * sin(2 * pi * ftone * time)
 Bin sin 0 v = v(vdd) / 2 - 5m * sin(2 * pi * ftone * time)
 * pd follows dvdd up, then is released at 10 us
-Vpd pds 0 dc 0 pwl(0 0 7.001u 0 7.2u {dvdd} 10u {dvdd} 10.001u 0)
+Vpd pds 0 dc 0 pwl(0 0 7.001u 0 7.5u {dvdd} 10u {dvdd} 10.001u 0)
 
 .control
 * tone frequency from this corner's IB, VT and C

@@ -16,7 +16,7 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **A second DC state with one summing node low.** In two of 30 mismatch samples of the f0 bench the operating point put one summing node at 0.12 V and the other at 1.13 V, with the outputs at the input common mode. Below vcn the spare pair takes the F tail and the amplifier stops seeing the summing nodes, so any pair of summing-node voltages below vcn that the z sinks can hold is a DC solution. The cell's response there is wrong (gain 4 at 1 MHz). A wake from power-down at tt moved the summing nodes of one such sample back up towards the input, so the state is not reached from the power-down holds in that run; the operating point of the f0 bench still finds it. A clamp from y to z with its gate on y held the nodes only at 0.72 V, below vcn, and did not help. Not fixed; the f0 ratio over mismatch stays an unmet stretch row.
 
-**Input follower in trouble at every failed solve.** Failed operating points (thd at slow_cold, two offset samples) and stalled transients all named the P half's input follower. In power-down its emitter, its collector and the stack's middle node floated between junctions with no current. Three minimum switches now tie them to y in power-down, so every HBT sits at zero bias there; the thd run at slow_cold and the offset samples that had failed then solved.
+**Input follower in trouble at every failed solve.** Failed operating points (thd at slow_cold, two offset samples) and stalled transients all named the P half's input follower. In power-down its emitter, its collector and the stack's middle node floated between junctions with no current. Three minimum switches now tie them to y in power-down, so every HBT sits at zero bias there; the thd run at slow_cold and the offset samples that had failed then solved. As NMOS switches they stalled the first wake of the fast_hot tran run at 10.07 us; as PMOS switches (gate on pdb) the run goes through, and that is what the cell has.
 
 **Transient stalled where ok switches.** After the pd hold was added, the tt tran run stopped at 7.69 us, the moment ok snaps high while dvdd ramps over 1 us; gear, a smaller gmin, trtol and a 1e-4 tolerance stalled there too, and a 3 us ramp stalled later at the same edge. With dvdd ramping in 0.2 us (still 5 us after vdd) the run goes through. The dvdd ramp of the tran bench is 0.2 us.
 
