@@ -29,7 +29,27 @@ This is the first release: every block is hand-written SPICE on the kit's device
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/palm_phase.toml` of the netlists in this commit (the run that CI makes), simulated from the schematics with estimated wire loads; none is from an extracted layout. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives and HBT) and fast_hot (ff, 3.6 V, 85 C, bcs).
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| f0 ratio at code 3 | 0.80 to 1.05 | 0.915 | 0.912 | 0.899 |
+| f0 ratio, each of the eight codes | 0.80 to 1.05 | 0.903 to 0.924 | | |
+| magnitude error, f0/20 to 3*f0 | at most 1 dB | 0.38 dB | 0.64 dB | 0.24 dB |
+| THD, top code, 10 mV peak at f0 | at most 1.5% | 0.090% | 0.075% | 0.53% |
+| wake-up to 0.5 dB and 3 degrees | at most 5 us | | 4.13 us | |
+| power-down current | at most 0.3 uA | | | 0.029 uA |
+| offset, mean and 3 sigma of 30 samples, codes 3, 0 and 7 | within 15 mV | -3.4 to +2.7 mV | | |
+| supply current, top code | at most 2.5 mA | 1.48 mA | | |
+| largest HBT Vce, ramp, power-down and signal | at most 1.5 V | 1.27 V | 1.02 V | not measured (pending) |
+| phase at 2*IB/(2*pi*VT*C) after a supply ramp | -102.6 to -87.3 deg | -91.3 deg | -96.3 deg | not measured (pending) |
+| differential loop margin, codes 0 and 7 | at least 55 deg | 80.0 deg | 79.3 deg | 81.6 deg |
+| common-mode loop margin | at least 45 deg | 83.6 deg | 79.1 deg | 87.3 deg |
+| servo loop margin | at least 45 deg | 87.4 deg | 87.8 deg | 87.0 deg |
+| bias-monitor error (stretch) | at most 3% | 0.027% | 0.009% | 0.12% |
+| f0 over temperature, PTAT reference (stretch) | at most 5% | 7.4 to 9.9% (-20 to 85 C) | | |
+
+`make errterms` at tt puts the conveyor's own figures (alpha 0.982, beta 0.999, R'x/Rx 1.028, Rp 462 MOhm, Cp 2.3 fF) through Eq. (10), (13) and (15) of the reference paper: they predict an f0 ratio of 0.955 and a high-frequency gain of 1.0005, against 0.915 and 1.045 (at 3*f0) for the whole cell, where the amplifier's phase lag and the z-mirror pole add to the paper's terms.
 
 ## Ports
 
@@ -69,7 +89,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcltest,
 | `make bench B=NAME C=CORNER` | one bench at one corner (corners tt, slow_cold, fast_hot) |
 | `make errterms` | the conveyor's alpha, beta, R'x, Rp and Cp put through Eq. (10), (13) and (15) of the reference paper, beside the whole cell's AC (C=CORNER, default tt) |
 
-CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool, and runs `make test`. CI_TIME
+CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool, and runs `make test`. A whole CI run took about 5 minutes of wall time on 8 cores (4 min 37 s for `signoff run` here).
 
 ## Layout of the repository
 
@@ -84,4 +104,8 @@ CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool, and r
 
 ## Pending
 
-PENDING_TEXT
+Only SIGNOFF PASS signs the cell off; this release ends with SIGNOFF OPEN. signoff/pending lists, with its figures:
+
+- the tran bench at fast_hot, which stalls where ok switches during the dvdd ramp, so the phase and HBT Vce rows are not measured there (an earlier netlist read 1.576 V, above the 1.5 V row);
+- the stretch rows f0 over temperature and f0 over mismatch; the mismatch run also shows a second DC state of the cell with one summing node low;
+- the parts of later releases: the real-number model, the test-mode controller tmctl with its bench and flow, the core layout with its kind analog configurations, the four planted faults, and a fast servo phase at each wake.

@@ -12,19 +12,19 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Power-down glitched low while dvdd ramped.** In the tran bench at slow_cold the run stopped at 7.8 us with the input follower in trouble. pd was meant to stay high until 10 us, but when ok rose the forced pd shifter let go of its safe state only then, and for those few ns pd = pdin or okb was low, so the core began to wake with dvdd at 0.88 V. Leaving the pd shifter unforced removed the glitch but let its latch power up at mid-rail, where its output stages drew 70 uA before dvdd arrived. dvddok now keeps pd up for about 150 ns after okb falls (an rhigh and a cap_cmim delay, ORed with okb), so the shifters settle first. The tran bench then runs at all three corners.
 
-**Offset bench without an operating point in two samples.** With the inputs shorted, two of 30 mismatch samples found no operating point at a relative tolerance of 1e-3. The bench now reads outp and outn in one transient (the mux flips at 1 us), so each code needs one operating point instead of four, and runs at 2e-3. A sample solved both ways read the same offset to 1 uV.
+**Offset bench without an operating point in two samples.** With the inputs shorted, two of 30 mismatch samples found no operating point at a relative tolerance of 1e-3. The bench now reads outp and outn in one transient (the mux flips at 1 us), so each code needs one operating point instead of four, and runs at 2e-3. A sample solved both ways read the same offset to 1 uV. With the power-down ties below, all 30 samples solve.
 
-**A second DC state with one summing node low.** In two of 30 mismatch samples of the f0 bench the operating point put one summing node at 0.12 V and the other at 1.13 V, with the outputs at the input common mode. Below vcn the spare pair takes the F tail and the amplifier stops seeing the summing nodes, so any pair of summing-node voltages below vcn that the z sinks can hold is a DC solution. The cell's response there is wrong (gain 4 at 1 MHz). A wake from power-down at tt moved the summing nodes of one such sample back up towards the input, so the state is not reached from the power-down holds in that run; the operating point of the f0 bench still finds it. A clamp from y to z with its gate on y held the nodes only at 0.72 V, below vcn, and did not help. Not fixed; the f0 ratio over mismatch stays an unmet stretch row.
+**A second DC state with one summing node low.** In one or two of 30 mismatch samples of the f0 bench, depending on the netlist, the operating point put one summing node at 0.12 V and the other at 1.13 V, with the outputs at the input common mode. Below vcn the spare pair takes the F tail and the amplifier stops seeing the summing nodes, so any pair of summing-node voltages below vcn that the z sinks can hold is a DC solution. The cell's response there is wrong (gain 4 at 1 MHz). A wake from power-down at tt moved the summing nodes of one such sample back up towards the input, so the state is not reached from the power-down holds in that run; the operating point of the f0 bench still finds it. A clamp from y to z with its gate on y held the nodes only at 0.72 V, below vcn, and did not help. Not fixed; the f0 ratio over mismatch stays an unmet stretch row.
 
 **Input follower in trouble at every failed solve.** Failed operating points (thd at slow_cold, two offset samples) and stalled transients all named the P half's input follower. In power-down its emitter, its collector and the stack's middle node floated between junctions with no current. Three minimum switches now tie them to y in power-down, so every HBT sits at zero bias there; the thd run at slow_cold and the offset samples that had failed then solved. As NMOS switches they stalled the first wake of the fast_hot tran run at 10.07 us; as PMOS switches (gate on pdb) the run goes through, and that is what the cell has.
 
-**Transient stalled where ok switches.** After the pd hold was added, the tt tran run stopped at 7.69 us, the moment ok snaps high while dvdd ramps over 1 us; gear, a smaller gmin, trtol and a 1e-4 tolerance stalled there too, and a 3 us ramp stalled later at the same edge. With dvdd ramping in 0.2 us (still 5 us after vdd) the run goes through. The dvdd ramp of the tran bench is 0.2 us.
+**Transient stalled where ok switches.** The tran bench stalls (timestep too small, naming the input follower) at the moment ok snaps high during the dvdd ramp, while the core is still in power-down and none of its nodes move. Which corner stalls changes with small edits: gear, a smaller gmin, trtol, tolerances of 5e-4 to 2e-3 and dvdd ramps of 0.2, 0.5, 1 and 3 us each moved or removed the stall at one corner and not at another. The bench now ramps dvdd in 0.5 us, 5 us after vdd; tt and slow_cold run through, fast_hot stalls at 7.30 us. Not fixed.
 
-**HBT Vce of 1.58 V at fast_hot.** The tran bench reads 1.576 V at fast_hot (ff, 3.6 V, 85 C) against 1.5 V; the x follower's collector sits one mirror Vsg below 3.6 V. Not fixed in this release.
+**HBT Vce of 1.58 V at fast_hot.** Before the power-down ties and the pd hold, the tran bench read 1.576 V at fast_hot (ff, 3.6 V, 85 C) against 1.5 V; the x follower's collector sits one mirror Vsg below 3.6 V. The run now stalls at fast_hot (above), so the figure is not measured there. Not fixed.
 
 **HBT self-heating returned NaN.** The npn13G2 thermal node reported NaN at zero current, as in power-down, and with the kit's self-heating on, a whole run failed its operating points at fast_hot (f0, ac, thd, stab and 8 of 30 offset samples). Self-heating is off on every loop HBT (selft=0); at a few uA it is below 0.1 K.
 
-**Transient stalled where the pd hold released.** With self-heating off and a 1 MOhm, 0.22 pF hold delay in dvddok, the fast_hot tran run stalled at 7.29 us, as the held copy of okb fell, again naming the input follower. Grounding the HBT thermal node through the 5-terminal device did not help; a 100 kOhm, 2.2 pF delay of the same length did, and is in the cell.
+**Transient stalled where the pd hold released.** With self-heating off and a 1 MOhm, 0.22 pF hold delay in dvddok, the fast_hot tran run stalled at 7.29 us, as the held copy of okb fell, again naming the input follower. Grounding the HBT thermal node through the 5-terminal device did not help; a 100 kOhm, 2.2 pF delay of the same length got past that edge, and is in the cell. The same run later stalled at other edges (above).
 
 **f0 stretch row over temperature missed.** f0temp prints 7.4 to 9.9% against the 27 C ideal. Most of it is the untrimmed f0 ratio of 0.915, which the same figure includes; the spread over -20 to 85 C is 2.5 points.
 
