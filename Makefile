@@ -11,8 +11,8 @@ BUILD := build
 sim:
 	signoff sim $(CONFIG) tune thd idd --corner tt
 
-# own tests, then sign-off
-test: unit signoff pending
+# own tests, the pending list, then sign-off
+test: unit pending signoff
 
 unit:
 	tclsh tests/run.tcl

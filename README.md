@@ -85,11 +85,11 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcltest,
 | command | what it does |
 |---|---|
 | `make sim` | the main job: the whole cell at tt through `signoff sim`, f0 at each code (tune), THD and supply current |
-| `make test` | the project's own tests, then `signoff run` on signoff/palm_phase.toml, then the pending list |
+| `make test` | the project's own tests, the pending list, then `signoff run` on signoff/palm_phase.toml |
 | `make bench B=NAME C=CORNER` | one bench at one corner (corners tt, slow_cold, fast_hot) |
 | `make errterms` | the conveyor's alpha, beta, R'x, Rp and Cp put through Eq. (10), (13) and (15) of the reference paper, beside the whole cell's AC (C=CORNER, default tt) |
 
-CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool, and runs `make test`. A whole CI run took about 5 minutes of wall time on 8 cores (4 min 37 s for `signoff run` here).
+CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool, and runs `make test`. A whole CI run on a clean clone took 4 minutes (242 s) of wall time on 8 cores, most of it in `signoff run`.
 
 ## Layout of the repository
 
