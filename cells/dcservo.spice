@@ -5,7 +5,7 @@
 XMb1 ibias ibias vdd vdd sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 * ibias pin pulled to vdd in pd so the diode carries nothing
 XMbs ibias pdb vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 1:25 copy, 20 nA: sets the integrator's gm near 0.15 uS
+* 1:25 copy, 20 nA: integrator gm about 0.17 uS, loop unity gain 2 to 3.4 kHz
 XMb2 nb ibias vdd vdd sg13_hv_pmos w=0.4u l=10u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 XMb3 nb nb vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMb4 nb pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -15,7 +15,7 @@ XMt1 ta nb vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMt2 tb nb vss vss sg13_hv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * pair on the outputs
-* 20/10u: about 0.3 mV sigma, the servo's offset is the cell's
+* 20/10u: large area, since the servo's offset is the cell's
 XMa1 da outp ta vss sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 XMa2 db outn ta vss sg13_hv_nmos w=20u l=10u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 * pair on the inputs, crossed so the stage senses vod - vid
