@@ -57,8 +57,9 @@ Vcref cref 0 dc 0 ac 1
 * starting guesses for the operating point
 * The summing nodes, the servo integrator and the iref pin are fed only by
 * small currents, so Newton needs a start near the real state; the tolerance
-* is eased from 1e-4 for the same reason. At tt, seven of the eight codes were
-* solved again at 1e-4 from that start and matched in every printed digit.
+* is eased from 1e-4 for the same reason. On an earlier netlist, seven of the
+* eight codes at tt were solved again at 1e-4 from that start and matched in
+* every printed digit.
 .nodeset v(iref)=1 v(xdut.xbias.mirror)=0.75 v(xdut.xcore.sump)={vdd/2} v(xdut.xcore.sumn)={vdd/2}
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.xsv.db)={vdd/2} v(xdut.xcore.xop.cms)={vdd/2}
 .nodeset v(xdut.xok.sense)=0 v(xdut.ok)={vdd} v(xdut.okb)=0 v(xdut.pdi)=0 v(xdut.pdbi)={vdd}
@@ -66,7 +67,8 @@ Vcref cref 0 dc 0 ac 1
 .option reltol=1e-3
 
 * Gear integration stalled at the dvdd ramp (timestep too small at the input
-* follower while power-down lifts); trapezoidal integration runs through it.
+* follower); trapezoidal integration runs the tran bench through at tt and
+* slow_cold, while fast_hot still stalls there.
 .option method=trap
 
 * thermal voltage at the run's temperature

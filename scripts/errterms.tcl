@@ -7,6 +7,8 @@
 # f0_ratio, gain_lf_db and gain_hf_db from the whole cell, where present, are
 # printed beside the prediction.
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 proc fail {message} {
     puts stderr "errterms: $message"
     exit 1
@@ -34,7 +36,7 @@ proc figure {figures name} {
         fail "figure $name is missing"
     }
     set value [dict get $figures $name]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![measure::finite $value]} {
         fail "figure $name is not a number: $value"
     }
     return [expr {double($value)}]

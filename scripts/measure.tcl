@@ -6,6 +6,11 @@ proc measure::fail {message} {
     error "measure: $message"
 }
 
+# a finite real number: Tcl's string is double also takes nan and inf
+proc measure::finite {word} {
+    expr {[string is double -strict $word] && ![string match -nocase *nan* $word] && ![string match -nocase *inf* $word]}
+}
+
 # read a wrdata file: columns "t v1 t v2 ...", keep time and each value column
 proc measure::read_table {path} {
     if {[catch {open $path r} channel]} {
@@ -18,7 +23,7 @@ proc measure::read_table {path} {
         if {$line eq ""} continue
         set words [regexp -all -inline {\S+} $line]
         foreach word $words {
-            if {![string is double -strict $word]} {
+            if {![finite $word]} {
                 close $channel
                 fail "$path: not a number: $word"
             }
@@ -153,7 +158,7 @@ proc measure::logged {text name} {
             set found $value
         }
     }
-    if {$found eq "" || ![string is double -strict $found]} {
+    if {$found eq "" || ![finite $found]} {
         fail "the log prints no number for $name"
     }
     return $found

@@ -105,6 +105,15 @@ test logged-missing {a figure the log does not print fails} -body {
     measure::logged "tone_hz = 1e6\n" pd_fall_s
 } -returnCodes error -match glob -result {*no number*}
 
+test logged-nan {a figure logged as nan fails} -body {
+    measure::logged "tone_hz = nan\n" tone_hz
+} -returnCodes error -match glob -result {*no number*}
+
+test table-inf {a waveform value of inf fails} -body {
+    set path [makeFile "0 1 0 2\n1e-9 inf 1e-9 2\n" inf_wave.txt]
+    measure::read_table $path
+} -returnCodes error -match glob -result {*not a number*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
