@@ -5,7 +5,7 @@ BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p}' $(CONFIG
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/palm_phase.limits.toml)
 BUILD := build
 
-.PHONY: sim test unit signoff errterms bench pending
+.PHONY: sim test unit signoff errterms bench pending rules
 
 # main job: the whole cell at tt
 sim:
@@ -42,3 +42,28 @@ bench:
 	@echo " $(BENCHES) " | grep -q " $(B) " || { echo "make bench: no bench '$(B)'; benches: $(BENCHES)"; exit 2; }
 	@echo " $(CORNERS) " | grep -q " $(C) " || { echo "make bench: no corner '$(C)'; corners: $(CORNERS)"; exit 2; }
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+# GDS of the drawn cells, from their layout scripts
+LAYOUTS := cpair
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+.PHONY: layout layout-png
+
+layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/draw.py
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "make layout: no IHP SG13G2 kit under PDK_ROOT '$(PDK_ROOT)'"; exit 2; }
+	@rm -f $@
+	$(KLAYOUT) -r $<
+	@test -s $@ || { echo "make layout: $< wrote no $@"; exit 1; }
+
+# pictures of the drawn cells, committed as doc/NAME.png
+layout-png: $(LAYOUTS:%=doc/%.png)
+
+doc/%.png: $(BUILD)/gds/%.gds layout/png.py
+	$(KLAYOUT) -rd cell=$* -r layout/png.py
+
+# own layout rules (LU.b, wide-metal spacing) on every drawn cell
+rules:
+	@test -n "$(PYTHON_EXE)" || { echo "make rules: PYTHON_EXE is not set (a Python with the klayout module)"; exit 2; }
+	@test -n "$(wildcard $(BUILD)/gds/*.gds)" || { echo "make rules: no GDS in $(BUILD)/gds, run make layout first"; exit 2; }
+	$(PYTHON_EXE) layout/rules.py $(wildcard $(BUILD)/gds/*.gds)
