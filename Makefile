@@ -44,7 +44,7 @@ bench:
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
 # GDS of the drawn cells, from their layout scripts
-LAYOUTS := cpair
+LAYOUTS := cpair cccii_pair opamp
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout layout-png
 

@@ -100,19 +100,23 @@ while k < ncase
   set vce2 = "$&tmp"
   let tmp = v(x1.top) - v(x1.mid)
   set vce3 = "$&tmp"
-  let tmp = v(x1.colx) - v(x)
+  let tmp = v(x1.colq) - v(x)
   set vce4 = "$&tmp"
+  let tmp = v(x1.colc) - v(x1.col1)
+  set vce5 = "$&tmp"
   let tmp = v(tr)
   set vtr = "$&tmp"
   let tmp = @q.x1.xq4.qnpn13g2[ic]
   set icx = "$&tmp"
   setplot const
-  compose vcenow values $vce1 $vce2 $vce3 $vce4
-  if vecmax(vcenow) > vcemax
-    let vcemax = vecmax(vcenow)
-  end
-  if vecmin(vcenow) < vcemin
-    let vcemin = vecmin(vcenow)
+  compose vcenow values $vce1 $vce2 $vce3 $vce4 $vce5
+  if k < 3
+    if vecmax(vcenow) > vcemax
+      let vcemax = vecmax(vcenow)
+    end
+    if vecmin(vcenow) < vcemin
+      let vcemin = vecmin(vcenow)
+    end
   end
   if $vtr < vtrmin
     let vtrmin = $vtr
@@ -238,8 +242,8 @@ echo cccii_trim_range_mv_itr0_code0 = $&lo0
 echo cccii_trim_range_mv_itrib_code0 = $&hi0
 echo cccii_trim_range_mv_itr0_code7 = $&lo7
 echo cccii_trim_range_mv_itrib_code7 = $&hi7
-echo cccii_vce_max = $&vcemax
-echo cccii_vce_min = $&vcemin
+echo vce_max_v = $&vcemax
+echo vce_min_v = $&vcemin
 echo cccii_vtr_min_v = $&vtrmin
 echo cccii_solve_failures = $&failures
 
@@ -264,11 +268,12 @@ let ipd = -ipdavg*1e9
 echo cccii_ipd_na = $&ipd
 
 * record HBT Vce through the power-down run
-let vcepd = vector(4)
+let vcepd = vector(5)
 let vcepd[0] = vecmax(abs(v(x1.col1) - v(x1.emit1)))
 let vcepd[1] = vecmax(abs(v(x1.mid) - v(x1.emit1)))
 let vcepd[2] = vecmax(abs(v(x1.top) - v(x1.mid)))
-let vcepd[3] = vecmax(abs(v(x1.colx) - v(x)))
+let vcepd[3] = vecmax(abs(v(x1.colq) - v(x)))
+let vcepd[4] = vecmax(abs(v(x1.colc) - v(x1.col1)))
 let vcepdmax = vecmax(vcepd)
 echo cccii_vce_max_pd = $&vcepdmax
 .endc

@@ -3,6 +3,7 @@
 * definition wins), and drives sip, sin (input sources), pds (power-down,
 * dvdd level) and iref.
 .param code=3 ramp=0 tmshort=0 atben=0 atbsel0=0 atbsel1=0 ratb=1g settled=0 tsel=1
+.param nsp={vdd/2} nsn={vdd/2}
 
 * supplies; with ramp=1 vdd rises in 2 us and dvdd, in 0.5 us, 5 us after it
 Vvdd vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp)} 2u {vdd})
@@ -60,11 +61,18 @@ Vcref cref 0 dc 0 ac 1
 * is eased from 1e-4 for the same reason. On an earlier netlist, seven of the
 * eight codes at tt were solved again at 1e-4 from that start and matched in
 * every printed digit.
-.nodeset v(iref)=1 v(xdut.xbias.mirror)=0.75 v(xdut.xcore.sump)={vdd/2} v(xdut.xcore.sumn)={vdd/2}
+.nodeset v(iref)=1 v(xdut.xbias.mirror)=0.75 v(xdut.xcore.sump)={nsp} v(xdut.xcore.sumn)={nsn}
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xcore.xsv.db)={vdd/2} v(xdut.xcore.xop.cms)={vdd/2}
 .nodeset v(xdut.xok.sense)=0 v(xdut.ok)={vdd} v(xdut.okb)=0 v(xdut.pdi)=0 v(xdut.pdbi)={vdd}
 .nodeset v(xdut.xok.okd_rc)=0 v(xdut.xok.okd_b)={vdd} v(xdut.xok.okd)=0
+.include nodesets.inc
 .option reltol=1e-3
+
+* start the operating point at gmin stepping
+* A plain Newton start from the guesses above failed at tt once the amplifier had its
+* summing-node lift, and then gmin and source stepping failed as well; with noopiter the
+* same circuit solves at every corner.
+.option noopiter
 
 * Gear integration stalled at the dvdd ramp (timestep too small at the input
 * follower); trapezoidal integration runs the tran bench through at tt and

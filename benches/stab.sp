@@ -23,14 +23,16 @@ Vc2 c2 0 {vdd*bit2}
 Xbias iref c0 c1 c2 ibp ibn ibs ibmon ibop ibsv pd pdb vdd 0 biasdac
 Vmon ibmon 0 {vdd/2}
 .include cells/palm_core.spice
-Xcore inp inn outp outn aop aon svp svn trp trn ibp ibn ibs ibop ibsv pd pdb vdd 0 palm_core
+Vpre pre 0 0
+Vpreb preb 0 {vdd}
+Xcore inp inn outp outn aop aon svp svn trp trn ibp ibn ibs ibop ibsv pre preb pd pdb vdd 0 palm_core
 Clp outp 0 1p
 Cln outn 0 1p
 
 * starting guesses and tolerance for the operating point, as in the cell fixture
 .nodeset v(iref)=1 v(xbias.mirror)=0.75 v(xcore.sump)={vcm} v(xcore.sumn)={vcm}
 .nodeset v(outp)={vcm} v(outn)={vcm} v(xcore.xsv.db)={vcm} v(xcore.xop.cms)={vcm}
-.option reltol=1e-3
+.option reltol=1e-3 noopiter
 
 * break between the amplifier outputs and the cell outputs
 Vap aop jp 0

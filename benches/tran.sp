@@ -1,6 +1,9 @@
 tran bench: supply ramp, first wake, tone at 2*IB/(2*pi*VT*C), code 3
 .include fixture.inc
 .param code=3 ramp=1 ftone=1meg
+* The npn13G2 charge model stalls the step at zero bias as ok switches during the
+* dvdd ramp; a charge tolerance below the default lets the run go through.
+.option chgtol=1e-16
 Iref rsup iref dc 2u
 * the upstream stage's common mode follows vdd
 Bip sip 0 v = v(vdd) / 2 + 5m * sin(2 * pi * ftone * time)
@@ -25,40 +28,37 @@ alterparam ftone = $tone
 reset
 let period = 1 / $tone
 let tmax = period / 50
-tran $&tmax 20u 0 $&tmax
+let tstop = 20u + 4 * period + 10n
+tran $&tmax $&tstop 0 $&tmax
 echo "tone_hz = $tone"
 
 * largest collector-emitter voltage of any HBT, power-down included
-let vce_max_v = vecmax(v(xdut.xcore.xcp.col1) - v(xdut.xcore.xcp.emit1))
-let vce_next = vecmax(v(xdut.xcore.xcp.mid) - v(xdut.xcore.xcp.emit1))
-if vce_next > vce_max_v
-  let vce_max_v = vce_next
-end
-let vce_next = vecmax(v(xdut.xcore.xcp.top) - v(xdut.xcore.xcp.mid))
-if vce_next > vce_max_v
-  let vce_max_v = vce_next
-end
-let vce_next = vecmax(v(xdut.xcore.xcp.colx) - v(outp))
-if vce_next > vce_max_v
-  let vce_max_v = vce_next
-end
-let vce_next = vecmax(v(xdut.xcore.xcn.col1) - v(xdut.xcore.xcn.emit1))
-if vce_next > vce_max_v
-  let vce_max_v = vce_next
-end
-let vce_next = vecmax(v(xdut.xcore.xcn.mid) - v(xdut.xcore.xcn.emit1))
-if vce_next > vce_max_v
-  let vce_max_v = vce_next
-end
-let vce_next = vecmax(v(xdut.xcore.xcn.top) - v(xdut.xcore.xcn.mid))
-if vce_next > vce_max_v
-  let vce_max_v = vce_next
-end
-let vce_next = vecmax(v(xdut.xcore.xcn.colx) - v(outn))
-if vce_next > vce_max_v
-  let vce_max_v = vce_next
+let vce_max_v = 0
+foreach half xcp xcn
+  if $half = xcp
+    set x = outp
+  else
+    set x = outn
+  end
+  let vce = vecmax(v(xdut.xcore.$half.col1) - v(xdut.xcore.$half.emit1))
+  let vce_max_v = (vce + vce_max_v + abs(vce - vce_max_v)) / 2
+  let vce = vecmax(v(xdut.xcore.$half.colc) - v(xdut.xcore.$half.col1))
+  let vce_max_v = (vce + vce_max_v + abs(vce - vce_max_v)) / 2
+  let vce = vecmax(v(xdut.xcore.$half.mid) - v(xdut.xcore.$half.emit1))
+  let vce_max_v = (vce + vce_max_v + abs(vce - vce_max_v)) / 2
+  let vce = vecmax(v(xdut.xcore.$half.top) - v(xdut.xcore.$half.mid))
+  let vce_max_v = (vce + vce_max_v + abs(vce - vce_max_v)) / 2
+  let vce = vecmax(v(xdut.xcore.$half.colq) - v($x))
+  let vce_max_v = (vce + vce_max_v + abs(vce - vce_max_v)) / 2
 end
 print vce_max_v
+
+* DC of vod over four whole tone cycles, 10 us after the first wake
+let vod = v(outp) - v(outn)
+let tdc = 20u + 4 * period
+meas tran voddc avg vod from = 20u to = $&tdc
+let vod_dc_mv = voddc * 1e3
+print vod_dc_mv
 
 * supply current while dvdd is still absent
 let isupply = -(i(vvdd) + i(vdvdd))

@@ -26,26 +26,43 @@ XMP_cn  vcn ibias vdd vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8
 XMN_cn  vcn vcn vss vss sg13_hv_nmos w=1u l=2.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vcn about 1.3 V at tt
 
 * input pair S
-XMN_tails tails vbn vss vss sg13_hv_nmos w=432u l=6u ng=36 as=85.68p ad=82.08p ps=470.3u pd=445.7u $ 360 uA, 6u long so the input common mode barely moves it
-XMN_sp foldp inp tails vss sg13_hv_nmos w=48u l=0.45u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ 180 uA each, same as pair F
-XMN_sn foldn inn tails vss sg13_hv_nmos w=48u l=0.45u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XMN_tails tails vbn vss vss sg13_hv_nmos w=648u l=6u ng=54 as=128.52p ad=124.92p ps=705.96u pd=681.36u $ 540 uA, 6u long so the input common mode barely moves it
+XMN_sp foldp inp tails vss sg13_hv_nmos w=72u l=0.45u ng=12 as=15.96p ad=14.16p ps=94.52u pd=80.72u $ 270 uA each, same as pair F; GBW near 330 MHz
+XMN_sn foldn inn tails vss sg13_hv_nmos w=72u l=0.45u ng=12 as=15.96p ad=14.16p ps=94.52u pd=80.72u
 
 * input pair F
-XMN_tailf tailf vbn vss vss sg13_hv_nmos w=432u l=6u ng=36 as=85.68p ad=82.08p ps=470.3u pd=445.7u $ matched to the S tail
-XMN_fp foldn fbp tailf vss sg13_hv_nmos w=48u l=0.45u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ 48u limits the summing-node load
-XMN_fn foldp fbn tailf vss sg13_hv_nmos w=48u l=0.45u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
-* spare pair on the F tail, held off by vcn while the summing nodes sit near the input; if they fall below vcn it
-* keeps the fold currents balanced, so the CMFB keeps control and the cell cannot latch with pair F cut off
-XMN_ap foldp vcn tailf vss sg13_hv_nmos w=24u l=0.45u ng=4 as=5.04p ad=5.04p ps=30.5u pd=30.5u
-XMN_an foldn vcn tailf vss sg13_hv_nmos w=24u l=0.45u ng=4 as=5.04p ad=5.04p ps=30.5u pd=30.5u
+XMN_tailf tailf vbn vss vss sg13_hv_nmos w=648u l=6u ng=54 as=128.52p ad=124.92p ps=705.96u pd=681.36u $ matched to the S tail
+XMN_fp foldn fbp tailf vss sg13_hv_nmos w=72u l=0.45u ng=12 as=15.96p ad=14.16p ps=94.52u pd=80.72u $ 72u, a compromise of gm against summing-node load
+XMN_fn foldp fbn tailf vss sg13_hv_nmos w=72u l=0.45u ng=12 as=15.96p ad=14.16p ps=94.52u pd=80.72u
+* spare pair on the F tail, gate about 0.45 V below the input common mode
+* If both summing nodes fall below vsp it keeps the fold currents balanced, so the CMFB keeps control.
+XMN_ap foldp vsp tailf vss sg13_hv_nmos w=24u l=0.45u ng=4 as=5.04p ad=5.04p ps=30.5u pd=30.5u
+XMN_an foldn vsp tailf vss sg13_hv_nmos w=24u l=0.45u ng=4 as=5.04p ad=5.04p ps=30.5u pd=30.5u
+
+* input-referred levels for the spare pair and the lift
+* A PMOS follower on the S tail sits about 0.2 V below the input common mode, and a divider
+* down to the S tail taps vref (about 0.28 V below) and vsp (about 0.45 V below).
+XMP_lvb lvtop ibias vdd vdd sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1.2 uA, feeds divider and follower
+XMP_lvf vss tails lvtop lvtop sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ own well, no body effect
+XR_lv1 lvtop vref vss rhigh w=0.5u l=62u $ 200 kOhm
+XR_lv2 vref vsp vss rhigh w=0.5u l=58u $ 190 kOhm
+XR_lv3 vsp tails vss rhigh w=0.5u l=188u $ 610 kOhm, 0.7 uA into the S tail
+
+* summing-node lift
+* A summing node that falls below vref draws current from vdd through its lift device, a copy of
+* the replica; in normal operation it sits 0.2 V or more above vref and the leak stays under 1 nA.
+XMP_lrb vlift ibias vdd vdd sg13_hv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.16 uA replica current
+XMN_lr vlift vlift vref vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_lp vdd vlift fbp vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN_ln vdd vlift fbn vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * folding sources
 * The fold current is balanced against tails, sinks and half the CMFB tail
 * to within a few uA, because only the summing-node (G) path of the CMFB
 * can absorb a DC error once the outputs are held at the input by the
 * conveyors.
-XMP_fold_p foldp ibias vdd vdd sg13_hv_pmos w=236u l=1u ng=59 as=45.44p ad=45.44p ps=262.7u pd=262.7u $ 59 units: 180+180 pairs, 62 sense, 150 cascode
-XMP_fold_n foldn ibias vdd vdd sg13_hv_pmos w=236u l=1u ng=59 as=45.44p ad=45.44p ps=262.7u pd=262.7u
+XMP_fold_p foldp ibias vdd vdd sg13_hv_pmos w=308u l=1u ng=77 as=59.36p ad=59.36p ps=343.4u pd=343.4u $ 77 units: 270+270 pairs, 62 sense, 150 cascode
+XMP_fold_n foldn ibias vdd vdd sg13_hv_pmos w=308u l=1u ng=77 as=59.36p ad=59.36p ps=343.4u pd=343.4u
 XMP_casc_p outp vcp foldp vdd sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u $ short for a high fold pole
 XMP_casc_n outn vcp foldn vdd sg13_hv_pmos w=60u l=0.4u ng=6 as=14.4p ad=11.4p ps=82.88u pd=62.28u
 
@@ -63,12 +80,12 @@ XR_senn senn cms vss rhigh w=1u l=14u
 
 * common-mode amplifier
 XMN_tailc tailc vbn vss vss sg13_hv_nmos w=396u l=6u ng=33 as=77.04p ad=77.04p ps=420.8u pd=420.8u $ 33 units, 330 uA, sets the G-path range
-XMN_cms_p cmsd_p cms tailc vss sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 2u fingers throughout the CMFB pair
-XMN_cms_n cmsd_n cms tailc vss sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-XMN_ref_inp refd inp tailc vss sg13_hv_nmos w=16u l=0.45u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 0.4 of the sense width
-XMN_ref_inn refd inn tailc vss sg13_hv_nmos w=16u l=0.45u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMN_ref_fbp refd fbp tailc vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 0.1 of the sense width, G = 0.2
-XMN_ref_fbn refd fbn tailc vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMN_cms_p cmsd_p cms tailc vss sg13_hv_nmos w=40u l=0.45u ng=20 as=8.4p ad=7.8p ps=52.4u pd=47.8u $ 2u fingers throughout; wide for gm against fold-current mismatch
+XMN_cms_n cmsd_n cms tailc vss sg13_hv_nmos w=40u l=0.45u ng=20 as=8.4p ad=7.8p ps=52.4u pd=47.8u
+XMN_ref_inp refd inp tailc vss sg13_hv_nmos w=28u l=0.45u ng=14 as=6.04p ad=5.44p ps=37.64u pd=33.04u $ 0.35 of the sense width
+XMN_ref_inn refd inn tailc vss sg13_hv_nmos w=28u l=0.45u ng=14 as=6.04p ad=5.44p ps=37.64u pd=33.04u
+XMN_ref_fbp refd fbp tailc vss sg13_hv_nmos w=12u l=0.45u ng=6 as=2.84p ad=2.24p ps=17.64u pd=13.04u $ 0.15 of the sense width, G = 0.3
+XMN_ref_fbn refd fbn tailc vss sg13_hv_nmos w=12u l=0.45u ng=6 as=2.84p ad=2.24p ps=17.64u pd=13.04u
 XMN_cmsc_p foldp vdd cmsd_p vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ cascodes hold sense and reference drains equal
 XMN_cmsc_n foldn vdd cmsd_n vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMN_refc vdd vdd refd vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ twice the sense cascode, same Vgs
@@ -80,5 +97,6 @@ XMP_off_cp vcp pdb vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u 
 XMN_off_bn vbn pd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN_off_bs vbs pd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN_off_cn vcn pd vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN_off_lf vlift pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends opamp

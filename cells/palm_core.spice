@@ -1,5 +1,5 @@
 * palm_core all-pass core
-.subckt palm_core inp inn outp outn aop aon svp svn trp trn ibp ibn ibs ibop ibsv pd pdb vdd vss
+.subckt palm_core inp inn outp outn aop aon svp svn trp trn ibp ibn ibs ibop ibsv pre preb pd pdb vdd vss
 
 * conveyors, one a half
 Xcp inp outp sump ibp trp pd pdb vdd vss cccii
@@ -16,7 +16,7 @@ XWbn outp vss cparasitic c=40f
 Xop inp inn sump sumn aop aon outp outn ibop pd pdb vdd vss opamp
 
 * offset servo
-Xsv inp inn outp outn svp svn ibsv ibs pd pdb vdd vss dcservo
+Xsv inp inn outp outn svp svn ibsv ibs pre preb pd pdb vdd vss dcservo
 
 * wire loads
 XWsp sump vss cparasitic c=20f

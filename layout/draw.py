@@ -5,9 +5,17 @@ import pya
 
 LAYERS = {
     "Activ": (1, 0),
+    "GatPoly": (5, 0),
     "pSD": (14, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
     "Cont": (6, 0),
     "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),
     "Metal5": (67, 0),
@@ -17,7 +25,8 @@ LAYERS = {
 }
 
 # size and space of each cut layer, at the wider space of large arrays
-CUTS = {"Cont": (0.16, 0.2), "Via4": (0.19, 0.29), "TopVia2": (0.9, 1.06)}
+CUTS = {"Cont": (0.16, 0.2), "Via1": (0.19, 0.29), "Via2": (0.19, 0.29), "Via3": (0.19, 0.29),
+        "Via4": (0.19, 0.29), "TopVia2": (0.9, 1.06)}
 
 
 def new_layout():

@@ -28,6 +28,21 @@ proc post {bench folder} {
             set t_end [lindex $rows end 0]
             puts [format "phase_deg = %.3f" [measure::phase $rows 1 2 $tone 5 $t_end]]
         }
+        startup {
+            set tone [measure::logged $log tone_hz]
+            set bad 0
+            for {set case 0} {$case < 5} {incr case} {
+                set deviation [measure::logged $log start${case}_dev_v]
+                set rows [measure::read_table [file join $folder start$case.txt]]
+                set t_end [lindex $rows end 0]
+                set phase [measure::phase $rows 1 2 $tone 4 $t_end]
+                set normal [expr {$deviation <= 0.1 && abs($phase + 90.0) <= 0.57}]
+                puts [format "start %d: deviation %.4f V, phase %.3f deg, %s" $case $deviation $phase \
+                    [expr {$normal ? "normal" : "bad"}]]
+                incr bad [expr {!$normal}]
+            }
+            puts "bad_starts = $bad"
+        }
         thd {
             puts [format "thd_pct = %.5f" [measure::fourier_thd $log vod]]
         }
@@ -39,7 +54,7 @@ proc post {bench folder} {
 
 if {[info script] eq $::argv0} {
     if {[llength $::argv] != 1 || ![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "usage: SIGNOFF_DIR=FOLDER tclsh scripts/post.tcl wake|tran|thd"
+        puts stderr "usage: SIGNOFF_DIR=FOLDER tclsh scripts/post.tcl wake|tran|thd|startup"
         exit 2
     }
     if {[catch {post [lindex $::argv 0] $::env(SIGNOFF_DIR)} message]} {
