@@ -67,3 +67,17 @@ rules:
 	@test -n "$(PYTHON_EXE)" || { echo "make rules: PYTHON_EXE is not set (a Python with the klayout module)"; exit 2; }
 	@test -n "$(wildcard $(BUILD)/gds/*.gds)" || { echo "make rules: no GDS in $(BUILD)/gds, run make layout first"; exit 2; }
 	$(PYTHON_EXE) layout/rules.py $(wildcard $(BUILD)/gds/*.gds)
+
+# block benches at the crossing corners, outside CI
+.PHONY: crossings
+crossings:
+	rm -rf $(BUILD)/crossings
+	tclsh scripts/crossings.tcl list | xargs -P 2 -L 1 tclsh scripts/crossings.tcl run
+	tclsh scripts/crossings.tcl report
+
+# starting guesses of every node from operating points at the three corners
+NODESET_CORNERS := tt slow_cold fast_hot
+.PHONY: nodesets
+nodesets:
+	$(foreach c,$(NODESET_CORNERS),signoff sim signoff/nodes.toml nodes --corner $(c) --out $(BUILD)/nodes.$(c) &&) true
+	tclsh scripts/nodesets.tcl benches/nodesets.inc benches/fixture.inc $(foreach c,$(NODESET_CORNERS),$(BUILD)/nodes.$(c)/spec/nodes/$(c)/run.log)

@@ -8,13 +8,11 @@ Vpd pds 0 0
 
 .control
 op
-* IB as the bias DAC delivers it to each conveyor
-let ib_p = abs(@n.xdut.xcore.xcp.xmib.nsg13_hv_pmos[ids])
-let ib_n = abs(@n.xdut.xcore.xcn.xmib.nsg13_hv_pmos[ids])
-let ib = (ib_p + ib_n) / 2
+* IB as the code asks for it, (code+1)*Iref/8, so the ratio holds the bias DAC's own error too
+let ib = 4 * 2u / 8
 let vt = v(vt)
-let ixf_p = @q.xdut.xcore.xcp.xq4.qnpn13g2[ic] / (2 * ib_p)
-let ixf_n = @q.xdut.xcore.xcn.xq4.qnpn13g2[ic] / (2 * ib_n)
+let ixf_p = @q.xdut.xcore.xcc.xp_xq4.qnpn13g2[ic] / (2 * ib)
+let ixf_n = @q.xdut.xcore.xcc.xn_xq4.qnpn13g2[ic] / (2 * ib)
 set ib_s = "$&ib"
 set vt_s = "$&vt"
 set ixf_p_s = "$&ixf_p"

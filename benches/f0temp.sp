@@ -8,7 +8,8 @@ Vpd pds 0 0
 
 .control
 op
-let ib = (abs(@n.xdut.xcore.xcp.xmib.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xcn.xmib.nsg13_hv_pmos[ids])) / 2
+* IB that the PTAT reference asks for at this temperature
+let ib = 1u * v(vt) / (300.15 * 1.380649e-23 / 1.602176634e-19)
 let vt = v(vt)
 * IB and VT as they would be at 27 C; both are PTAT here
 let scale = 300.15 * 1.380649e-23 / 1.602176634e-19 / vt

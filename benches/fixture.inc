@@ -68,12 +68,6 @@ Vcref cref 0 dc 0 ac 1
 .include nodesets.inc
 .option reltol=1e-3
 
-* start the operating point at gmin stepping
-* A plain Newton start from the guesses above failed at tt once the amplifier had its
-* summing-node lift, and then gmin and source stepping failed as well; with noopiter the
-* same circuit solves at every corner.
-.option noopiter
-
 * Gear integration stalled at the dvdd ramp (timestep too small at the input
 * follower); trapezoidal integration runs the tran bench through at tt and
 * slow_cold, while fast_hot still stalls there.

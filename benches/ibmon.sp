@@ -10,7 +10,7 @@ Vpd pds 0 0
 op
 * the tester holds the pad at VDD/2 through 1 Ohm and reads the current it sinks
 let imon = abs(i(vatb))
-let ib = (abs(@n.xdut.xcore.xcp.xmib.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xcn.xmib.nsg13_hv_pmos[ids])) / 2
+let ib = 8 * 2u / 8
 let ibmon_err_pct = abs(imon / ib - 1) * 100
 let ibmon_ua = imon * 1e6
 let ib_ua = ib * 1e6

@@ -23,9 +23,7 @@ Vc2 c2 0 {vdd*bit2}
 Xbias iref c0 c1 c2 ibp ibn ibs ibmon ibop ibsv pd pdb vdd 0 biasdac
 Vmon ibmon 0 {vdd/2}
 .include cells/palm_core.spice
-Vpre pre 0 0
-Vpreb preb 0 {vdd}
-Xcore inp inn outp outn aop aon svp svn trp trn ibp ibn ibs ibop ibsv pre preb pd pdb vdd 0 palm_core
+Xcore inp inn outp outn aop aon svp svn trp trn ibp ibn ibs ibop ibsv pd pdb vdd 0 palm_core
 Clp outp 0 1p
 Cln outn 0 1p
 

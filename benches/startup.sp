@@ -29,7 +29,7 @@ destroy all
 
 * run each start, then record the end state and the waveform
 let period = 1 / $tone
-let tmax = period / 50
+let tmax = period / 200
 let k = 0
 while k < 5
   setplot const

@@ -1,8 +1,10 @@
 tran bench: supply ramp, first wake, tone at 2*IB/(2*pi*VT*C), code 3
 .include fixture.inc
 .param code=3 ramp=1 ftone=1meg
-* The npn13G2 charge model stalls the step at zero bias as ok switches during the
-* dvdd ramp; a charge tolerance below the default lets the run go through.
+* The npn13G2 at zero bias stalls the step (timestep too small) as ok snaps during the
+* dvdd ramp. A charge tolerance below the default and a step of at most 1/200 of the
+* tone period let the run go through; 1/50 stalled at 7.36 to 7.60 us at tt, also with
+* gmin at 1e-11 or trtol at 10.
 .option chgtol=1e-16
 Iref rsup iref dc 2u
 * the upstream stage's common mode follows vdd
@@ -14,7 +16,7 @@ Vpd pds 0 dc 0 pwl(0 0 7.001u 0 7.5u {dvdd} 10u {dvdd} 10.001u 0)
 .control
 * tone frequency from this corner's IB, VT and C
 op
-let ib = (abs(@n.xdut.xcore.xcp.xmib.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xcn.xmib.nsg13_hv_pmos[ids])) / 2
+let ib = 4 * 2u / 8
 let vt = v(vt)
 set ib_s = "$&ib"
 set vt_s = "$&vt"
@@ -27,28 +29,23 @@ destroy all
 alterparam ftone = $tone
 reset
 let period = 1 / $tone
-let tmax = period / 50
+let tmax = period / 200
 let tstop = 20u + 4 * period + 10n
 tran $&tmax $&tstop 0 $&tmax
 echo "tone_hz = $tone"
 
 * largest collector-emitter voltage of any HBT, power-down included
 let vce_max_v = 0
-foreach half xcp xcn
-  if $half = xcp
-    set x = outp
-  else
-    set x = outn
-  end
-  let vce = vecmax(v(xdut.xcore.$half.col1) - v(xdut.xcore.$half.emit1))
+foreach side p n
+  let vce = vecmax(v(xdut.xcore.xcc.x{$side}_col1) - v(xdut.xcore.xcc.x{$side}_emit1))
   let vce_max_v = (vce + vce_max_v + abs(vce - vce_max_v)) / 2
-  let vce = vecmax(v(xdut.xcore.$half.colc) - v(xdut.xcore.$half.col1))
+  let vce = vecmax(v(xdut.xcore.xcc.x{$side}_colc) - v(xdut.xcore.xcc.x{$side}_col1))
   let vce_max_v = (vce + vce_max_v + abs(vce - vce_max_v)) / 2
-  let vce = vecmax(v(xdut.xcore.$half.mid) - v(xdut.xcore.$half.emit1))
+  let vce = vecmax(v(xdut.xcore.xcc.x{$side}_mid) - v(xdut.xcore.xcc.x{$side}_emit1))
   let vce_max_v = (vce + vce_max_v + abs(vce - vce_max_v)) / 2
-  let vce = vecmax(v(xdut.xcore.$half.top) - v(xdut.xcore.$half.mid))
+  let vce = vecmax(v(xdut.xcore.xcc.x{$side}_top) - v(xdut.xcore.xcc.x{$side}_mid))
   let vce_max_v = (vce + vce_max_v + abs(vce - vce_max_v)) / 2
-  let vce = vecmax(v(xdut.xcore.$half.colq) - v($x))
+  let vce = vecmax(v(xdut.xcore.xcc.x{$side}_colq) - v(out{$side}))
   let vce_max_v = (vce + vce_max_v + abs(vce - vce_max_v)) / 2
 end
 print vce_max_v
@@ -66,9 +63,15 @@ meas tran inodvdd avg isupply from = 4u to = 6.5u
 let idd_nodvdd_ua = inodvdd * 1e6
 print idd_nodvdd_ua
 
+* keep the waveforms for a look at the wake: outputs, summing nodes and the servo's integrator
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
-linearize vid vod
-wrdata wave.txt vid vod
+let vop = v(outp)
+let von = v(outn)
+let vsp = v(xdut.xcore.sump)
+let vsn = v(xdut.xcore.sumn)
+let vint = v(xdut.xcore.xsv.db)
+linearize vid vod vop von vsp vsn vint
+wrdata wave.txt vid vod vop von vsp vsn vint
 .endc
 .end

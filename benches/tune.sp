@@ -11,7 +11,7 @@ foreach c 0 1 2 3 4 5 6 7
   alterparam code = $c
   reset
   op
-  let ib = (abs(@n.xdut.xcore.xcp.xmib.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xcn.xmib.nsg13_hv_pmos[ids])) / 2
+  let ib = ($c + 1) * 2u / 8
   let vt = v(vt)
   set ib_s = "$&ib"
   set vt_s = "$&vt"

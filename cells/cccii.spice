@@ -31,7 +31,7 @@ XQ5 colc top col1 vss npn13G2 Nx=1 selft=0
 * 2/0.45u, gate on vdd: keeps the HBT cascode's collector one Vgs below vdd
 XMf vdd vdd colc vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 16/10u: 4*IB, short enough to keep the emitter node near 20 fF
-XMe emit1 nbias vss vss sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMe emit1 nbias vss vss sg13_hv_nmos w=16u l=10u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * stack the diodes
 XQ2 mid mid emit1 vss npn13G2 Nx=1 selft=0

@@ -1,24 +1,19 @@
 * palm_core all-pass core
-.subckt palm_core inp inn outp outn aop aon svp svn trp trn ibp ibn ibs ibop ibsv pre preb pd pdb vdd vss
+.subckt palm_core inp inn outp outn aop aon svp svn trp trn ibp ibn ibs ibop ibsv pd pdb vdd vss
 
-* conveyors, one a half
-Xcp inp outp sump ibp trp pd pdb vdd vss cccii
-Xcn inn outn sumn ibn trn pd pdb vdd vss cccii
+* conveyor pair, drawn as one cell
+Xcc inp outp sump trp inn outn sumn trn ibp ibn pd pdb vdd vss cccii_pair
 
-* floating capacitors, 5 pF; bottom plate on the op-amp output side
-XCp sump outn cap_cmim w=57.7u l=57.7u
-XCn sumn outp cap_cmim w=57.7u l=57.7u
-* Metal5 bottom plate to substrate, estimated until extraction
-XWbp outn vss cparasitic c=40f
-XWbn outp vss cparasitic c=40f
+* floating capacitors, 5 pF a half, drawn as one matched cell; bottom plates on the outputs
+Xc sump outn sumn outp vss cpair
 
 * amplifier; its CMFB senses the cell outputs past the stability break
 Xop inp inn sump sumn aop aon outp outn ibop pd pdb vdd vss opamp
 
 * offset servo
-Xsv inp inn outp outn svp svn ibsv ibs pre preb pd pdb vdd vss dcservo
+Xsv inp inn outp outn svp svn ibsv ibs pd pdb vdd vss dcservo
 
-* wire loads
+* wire loads between the drawn cells, estimated
 XWsp sump vss cparasitic c=20f
 XWsn sumn vss cparasitic c=20f
 XWop outp vss cparasitic c=30f

@@ -21,7 +21,7 @@ Xbias iref c0 c1 c2 ibp ibn ibs ibmon ibop ibsv pdi pdbi vdd vss biasdac
 Xshort inp inn inpi inni ts tsb vdd vss inshort
 
 * core, every loop closed
-Xcore inpi inni outp outn outp outn trp trn trp trn ibp ibn ibs ibop ibsv okb ok pdi pdbi vdd vss palm_core
+Xcore inpi inni outp outn outp outn trp trn trp trn ibp ibn ibs ibop ibsv pdi pdbi vdd vss palm_core
 
 * test bus
 Xatb outp outn ibmon atb s0 s1 ae aeb vdd vss atbmux
