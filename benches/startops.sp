@@ -11,10 +11,13 @@ Vpd pds 0 0
 op
 let vmid = v(vdd) / 2
 let vhigh = v(vdd) - 0.2
-compose guessp values $&vmid 0.1 $&vmid $&vhigh $&vmid
-compose guessn values $&vmid $&vmid 0.1 $&vmid $&vhigh
-set ncase = 5
+set vmid_s = "$&vmid"
+set vhigh_s = "$&vhigh"
 destroy all
+setplot const
+compose guessp values $vmid_s 0.1 $vmid_s $vhigh_s $vmid_s
+compose guessn values $vmid_s $vmid_s 0.1 $vmid_s $vhigh_s
+set ncase = 5
 
 let bad = 0
 let fplain = 0
@@ -23,8 +26,10 @@ while k < $ncase
   setplot const
   let gp = guessp[k]
   let gn = guessn[k]
-  alterparam nsp = $&gp
-  alterparam nsn = $&gn
+  set gp_s = "$&gp"
+  set gn_s = "$&gn"
+  alterparam nsp = $gp_s
+  alterparam nsn = $gn_s
   reset
   op
 
@@ -51,7 +56,7 @@ while k < $ncase
     let fplain = f90
   end
   let ferr = abs(f90 / fplain - 1)
-  echo "startops case $&k: guesses $&gp $&gn V, largest deviation $&dev V, f0 $&f90 Hz"
+  echo "startops case $&k: guesses $gp_s $gn_s V, largest deviation $&dev V, f0 $&f90 Hz"
   if dev > 0.1
     let bad = bad + 1
   else

@@ -19,7 +19,7 @@ destroy all
 alterparam ftone = $tone
 reset
 let period = 1 / $tone
-let tmax = period / 50
+let tmax = period / 200
 tran $&tmax 30u 0 $&tmax
 let vod = v(outp) - v(outn)
 meas tran pd_fall_s when v(pd) = 0.5 fall = 1

@@ -82,10 +82,12 @@ XR_senn senn cms vss rhigh w=1u l=14u
 XMN_tailc tailc vbn vss vss sg13_hv_nmos w=396u l=6u ng=33 as=77.04p ad=77.04p ps=420.8u pd=420.8u $ 33 units, 330 uA, sets the G-path range
 XMN_cms_p cmsd_p cms tailc vss sg13_hv_nmos w=40u l=0.45u ng=20 as=8.4p ad=7.8p ps=52.4u pd=47.8u $ 2u fingers throughout; wide for gm against fold-current mismatch
 XMN_cms_n cmsd_n cms tailc vss sg13_hv_nmos w=40u l=0.45u ng=20 as=8.4p ad=7.8p ps=52.4u pd=47.8u
-XMN_ref_inp refd inp tailc vss sg13_hv_nmos w=28u l=0.45u ng=14 as=6.04p ad=5.44p ps=37.64u pd=33.04u $ 0.35 of the sense width
-XMN_ref_inn refd inn tailc vss sg13_hv_nmos w=28u l=0.45u ng=14 as=6.04p ad=5.44p ps=37.64u pd=33.04u
-XMN_ref_fbp refd fbp tailc vss sg13_hv_nmos w=12u l=0.45u ng=6 as=2.84p ad=2.24p ps=17.64u pd=13.04u $ 0.15 of the sense width, G = 0.3
-XMN_ref_fbn refd fbn tailc vss sg13_hv_nmos w=12u l=0.45u ng=6 as=2.84p ad=2.24p ps=17.64u pd=13.04u
+* The summing nodes settle at the CMFB offset over G from the input common mode. At G = 0.3
+* one of 30 samples sat 0.27 V low at slow_cold, where the lift turned on and took 2 dB of gain.
+XMN_ref_inp refd inp tailc vss sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=27.6u pd=23u $ 0.25 of the sense width
+XMN_ref_inn refd inn tailc vss sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=27.6u pd=23u
+XMN_ref_fbp refd fbp tailc vss sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=27.6u pd=23u $ 0.25 of the sense width, G = 0.5
+XMN_ref_fbn refd fbn tailc vss sg13_hv_nmos w=20u l=0.45u ng=10 as=4.4p ad=3.8p ps=27.6u pd=23u
 XMN_cmsc_p foldp vdd cmsd_p vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ cascodes hold sense and reference drains equal
 XMN_cmsc_n foldn vdd cmsd_n vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMN_refc vdd vdd refd vss sg13_hv_nmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ twice the sense cascode, same Vgs

@@ -3,7 +3,8 @@ Design review
 
 The plan of the cell was reviewed before any design work by reading and arithmetic, with
 single-device ngspice checks on the kit models where a number decided a finding. A second
-reading of the plan and the specification added cases S1 to S4. The table gives each
+reading of the plan and the specification added cases S1 to S4, and the review of the first
+landing's runs added D1 to D7. The table gives each
 finding with its failing case, severity, the fix, and the test or run that covers it. A
 row, bench or pending key named here is in ``signoff/palm_phase.toml``,
 ``signoff/palm_phase.limits.toml`` or ``signoff/pending``.
@@ -124,9 +125,10 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - After a long power-down the servo's integrating capacitor has leaked (0.6 V in 1 s
        at ff, 85 C), and a short wake cannot re-null the offset.
      - major
-     - Not built: a fast servo phase at every wake. The power-down leakage of the
-       integrator node is listed as open.
-     - Pending key ``servo-fast-wake``.
+     - The integrator is preset to its balance point in power-down and for about 4 us after
+       each wake (D3), so no held state is relied on; the servo then nulls the offset again
+       over some hundred microseconds.
+     - Project row ``vod_dc_wake``; stretch row ``servo_droop``.
    * - S3
      - With the CMFB sense resistors tied to the op-amp's own outputs inside the block, the
        common-mode probe does not break the CMFB loop.
@@ -138,6 +140,69 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - The binding rows are specified on extracted transistors, and a schematic-only
        configuration can pass a magnitude row that the drawn cell would miss.
      - major
-     - Not built: the layout and its configurations of kind analog come with the second
-       release.
-     - Pending key ``layout-core``.
+     - The conveyor pair, the op-amp and the capacitor pair are drawn, each with its own
+       configuration of kind analog, and palm_core uses their extracted netlists.
+     - drc, lvs and pex in signoff/cpair.toml, signoff/cccii_pair.toml and signoff/opamp.toml;
+       every row of signoff/palm_phase.toml.
+   * - D1
+     - With chgtol at 1e-16 the fast_hot tran run went through and read 1.575 V of Vce on the
+       P half's x follower 2.4 us after the first wake. In steady state the cccii bench read
+       0.18 V (input follower) to 1.43 V (x follower) at fast_hot.
+     - major
+     - An NMOS cascode with its gate on vdd holds the x follower's collector about VDD/2 above
+       x, and an HBT cascode with its base on the stack top holds the input follower's
+       collector one Vbe above its emitter. The tran run goes through at every corner with a
+       step of at most 1/200 of the tone period.
+     - Row ``hbt_vce`` (tran bench, every corner); project rows ``hbt_vce_min`` and
+       ``hbt_vce_steady`` (cccii bench, every corner).
+   * - D2
+     - In the f0 bench over 30 samples at tt, nine samples needed ngspice's transient start
+       and one solved to a second DC state (one summing node at 0.12 V). The spare pair's
+       gate did not follow VDD/2, so a low summing-node sample handed it part of the F tail.
+     - blocker
+     - The spare pair's gate (vsp) follows the input common mode, 0.41 to 0.48 V under it; a
+       lift, off in normal operation, raises a summing node that falls under vref (0.25 to
+       0.38 V under the input common mode); the CMFB reference takes G = 0.3 of the summing
+       nodes. Starting guesses cover every net (``make nodesets``), so every sample solves by
+       Newton.
+     - Row ``startup`` (start-up bench, every corner); project rows ``startup_mismatch``
+       (start-op bench, 30 samples at tt), ``f0_ratio_mismatch`` and ``mag_err_mismatch``
+       (30 samples at slow_cold).
+   * - D3
+     - After the supply ramp the servo's integrator sat at a rail: vod -136 mV at fast_hot,
+       10 us after the first wake.
+     - major
+     - The integrator is preset to its balance point in power-down and for about 4 us after
+       each wake, because each wake's output excursion drags it 0.4 V (design notes). The
+       steering range is plus and minus 43.75% of the stack current, 27 to 48 mV of trim.
+     - Project row ``vod_dc_wake`` (tran bench, every corner); stretch row ``servo_droop``
+       (droop bench, fast_hot).
+   * - D4
+     - Magnitude error 0.64 dB at code 3 and 0.92 dB at code 7 at slow_cold on the
+       schematic, with the op-amp's GBW at 208 to 235 MHz.
+     - major
+     - Pairs S and F at 72/0.45 um and 270 uA each; GBW 265 to 308 MHz on the extracted
+       op-amp. Every binding row runs on the extracted conveyor pair, op-amp and capacitor
+       pair.
+     - Row ``mag_err``; project rows ``mag_err_code0`` and ``mag_err_code7``; the op-amp's
+       own ``gbw`` row (signoff/opamp.toml).
+   * - D5
+     - The f0 ratio read 0.899 to 0.915 against 0.955 from the conveyor's own terms.
+     - minor
+     - ``make errterms`` puts each term beside the whole cell (README, Results). No sizing
+       change was made for f0: the layout froze the conveyor and op-amp first.
+     - ``make errterms``; row ``f0_ratio``; stretch row ``f0_temp``.
+   * - D6
+     - benches/fixture.inc set .nodeset on three nets that did not exist.
+     - minor
+     - benches/nodesets.inc is generated from the nets of the project's own subcircuits in
+       the runs of the nodes bench; the guesses in the fixture name nets of palm_phase and
+       palm_core.
+     - Every run log of the whole CI run is free of "Nodeset on non-existent node".
+   * - D7
+     - Whole-cell transients took 9 to 12 ms a step, and the first CI run used 33
+       CPU-minutes.
+     - minor
+     - Operating points start from the fitted guesses and solve by Newton; the crossing
+       corners and the full start-up sweep are make targets with recorded results.
+     - README: CI time of the last run.

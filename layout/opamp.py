@@ -581,8 +581,8 @@ def vertical_lines(fold, band, nmos):
 # Common-mode amplifier, p half from the axis outwards in units of two fingers about one
 # drain: X cms_p, Y cms_n, R a reference pair on inp and inn, F one on fbp and fbn. X and
 # Y positions sum alike, so with the mirrored n half every device centres on the axis.
-# The F units sit next to the cascodes, which keeps the summing-node tracks short.
-CMFB_UNITS = "FFFYRXRXYRXYRXRYRYRX"
+# The F units sit nearest the cascodes, which keeps the summing-node tracks short.
+CMFB_UNITS = "FFFYFXFXYRXYRXRYRYRX"
 
 
 def cmfb_pattern():

@@ -94,6 +94,20 @@ proc main {paths} {
         }
         puts [format "%-24s %12.4f %12s" $term $predicted $shown]
     }
+
+    # share of each term in the f0 deficit, in percent of the ideal f0
+    set shares [list \
+        "alpha" [expr {100.0 * (1.0 - $alpha)}] \
+        "R'x over Rx" [expr {100.0 * (1.0 - 1.0 / $rx_ratio)}] \
+        "gain terms" [expr {100.0 * (1.0 - [dict get $terms shift] / $alpha)}]]
+    if {[dict exists $figures f0_ratio]} {
+        set measured [figure $figures f0_ratio]
+        lappend shares "rest of the cell" [expr {100.0 * ([dict get $terms f0_ratio] - $measured) / [dict get $terms f0_ratio]}]
+    }
+    puts [format "%-24s %12s" "f0 deficit" "percent"]
+    foreach {term share} $shares {
+        puts [format "%-24s %12.2f" $term $share]
+    }
 }
 
 if {[info script] eq $::argv0} {

@@ -91,6 +91,76 @@ proc measure::phase {rows column_a column_b freq cycles t_end} {
     wrap [expr {$b - $a}]
 }
 
+# amplitude and phase of a tone on a drifting baseline: least squares over t1..t2 of
+# a*sin(wt) + b*cos(wt) + c + d*(t - tm), so an offset that still settles does not
+# pull the phase as it does in a plain correlation
+proc measure::tone_fit {rows column freq t1 t2} {
+    set w [expr {2.0 * acos(-1.0) * $freq}]
+    set tm [expr {0.5 * ($t1 + $t2)}]
+    for {set i 0} {$i < 4} {incr i} {
+        for {set j 0} {$j < 5} {incr j} {
+            set m($i,$j) 0.0
+        }
+    }
+    set count 0
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t < $t1 || $t > $t2} continue
+        set v [lindex $row $column]
+        set basis [list [expr {sin($w * $t)}] [expr {cos($w * $t)}] 1.0 [expr {($t - $tm) / ($t2 - $t1)}]]
+        for {set i 0} {$i < 4} {incr i} {
+            for {set j 0} {$j < 4} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+            set m($i,4) [expr {$m($i,4) + [lindex $basis $i] * $v}]
+        }
+        incr count
+    }
+    if {$count < 8} {
+        fail "only $count samples between $t1 and $t2"
+    }
+
+    # solve the normal equations by Gauss-Jordan elimination with pivoting
+    for {set col 0} {$col < 4} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < 4} {incr row} {
+            if {abs($m($row,$col)) > abs($m($pivot,$col))} {
+                set pivot $row
+            }
+        }
+        if {abs($m($pivot,$col)) < 1e-30} {
+            fail "the tone fit between $t1 and $t2 is singular"
+        }
+        for {set j 0} {$j < 5} {incr j} {
+            set swap $m($col,$j)
+            set m($col,$j) $m($pivot,$j)
+            set m($pivot,$j) $swap
+        }
+        for {set row 0} {$row < 4} {incr row} {
+            if {$row == $col} continue
+            set factor [expr {$m($row,$col) / $m($col,$col)}]
+            for {set j $col} {$j < 5} {incr j} {
+                set m($row,$j) [expr {$m($row,$j) - $factor * $m($col,$j)}]
+            }
+        }
+    }
+    set a [expr {$m(0,4) / $m(0,0)}]
+    set b [expr {$m(1,4) / $m(1,1)}]
+    list [expr {hypot($a, $b)}] [expr {atan2($b, $a) * 180.0 / acos(-1.0)}]
+}
+
+# phase of column b against column a over the last whole cycles before t_end, with each
+# column's offset and drift fitted out
+proc measure::phase_fit {rows column_a column_b freq cycles t_end} {
+    set t1 [expr {$t_end - $cycles / double($freq)}]
+    if {$t1 < [lindex $rows 0 0]} {
+        fail "the waveform is shorter than $cycles cycles"
+    }
+    set a [lindex [tone_fit $rows $column_a $freq $t1 $t_end] 1]
+    set b [lindex [tone_fit $rows $column_b $freq $t1 $t_end] 1]
+    wrap [expr {$b - $a}]
+}
+
 # time from t_release until every later whole cycle stays within dB_limit and
 # deg_limit of the mean of the last final_cycles; a cycle's end time counts
 proc measure::settling {rows column freq t_release db_limit deg_limit final_cycles} {

@@ -2,10 +2,15 @@
 # Starting guesses from operating points at several supplies
 
 # usage: tclsh scripts/nodesets.tcl OUT FIXTURE LOG...
-# Each LOG is a run.log of the nodes bench, which prints "name = value" for every node
-# and for vdd. Each node's voltage is fitted as a + b*vdd over the logs and written as
-# a .nodeset; nodes that FIXTURE already guesses are left out, and so are nodes that
+# Each LOG is a run.log of the nodes bench, which prints "nodes at code N" and then
+# "name = value" for every node and for vdd, at several codes. Each node's voltage is
+# fitted as a + b*vdd + c*ln(code+1) over every point and written as a .nodeset; the bias
+# voltages follow the log of IB closely enough. Nodes that FIXTURE already guesses are
+# left out, and so are nodes that
 # the fit misses by more than 50 mV, which are set by leakage alone (off switch stacks).
+# Only named nets of the project's own subcircuits are kept: nodes inside a kit device,
+# inside a device of an extracted cell, or named by position in the extraction do not
+# exist in every netlist.
 
 proc fail {message} {
     puts stderr "nodesets: $message"
@@ -21,11 +26,20 @@ proc read_text {path} {
     return $text
 }
 
-# read one operating point: node name to voltage
-proc read_point {path} {
-    set point [dict create]
+# read the operating points of one log: a list of code and node-to-voltage pairs
+proc read_points {path} {
+    set points {}
+    set code ""
     foreach line [split [read_text $path] "\n"] {
-        if {![regexp {^\s*([A-Za-z0-9_.#()]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        if {[regexp {^\s*nodes at code (\d+)\s*$} $line -> next]} {
+            if {$code ne ""} {
+                lappend points [check_point $path $code $point]
+            }
+            set code $next
+            set point [dict create]
+            continue
+        }
+        if {$code eq "" || ![regexp {^\s*([A-Za-z0-9_.#()]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
         set name [string tolower $name]
@@ -38,32 +52,85 @@ proc read_point {path} {
         }
         dict set point $name $value
     }
-    if {![dict exists $point vdd]} {
-        fail "$path: no vdd"
+    if {$code eq ""} {
+        fail "$path: no operating point"
     }
-    if {[dict size $point] < 50} {
-        fail "$path: only [dict size $point] nodes"
-    }
-    return $point
+    lappend points [check_point $path $code $point]
+    return $points
 }
 
-# fit a + b*x by least squares
-proc fit {xs ys} {
+proc check_point {path code point} {
+    if {![dict exists $point vdd]} {
+        fail "$path: no vdd at code $code"
+    }
+    if {[dict size $point] < 50} {
+        fail "$path: only [dict size $point] nodes at code $code"
+    }
+    return [list $code $point]
+}
+
+# fit y = a + b*x + c*z by least squares; a column that does not vary is left out
+proc fit {xs zs ys} {
     set n [llength $xs]
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
+    set columns [list [lrepeat $n 1.0] $xs $zs]
+    set used {}
+    foreach column $columns {
+        if {[llength $used] == 0 || [tcl::mathfunc::max {*}$column] - [tcl::mathfunc::min {*}$column] > 1e-9} {
+            lappend used 1
+        } else {
+            lappend used 0
+        }
     }
-    set d [expr {$n * $sxx - $sx * $sx}]
-    if {abs($d) < 1e-12} {
-        return [list [expr {$sy / $n}] 0.0]
+    set keep {}
+    foreach column $columns flag $used {
+        if {$flag} {
+            lappend keep $column
+        }
     }
-    set b [expr {($n * $sxy - $sx * $sy) / $d}]
-    set a [expr {($sy - $b * $sx) / $n}]
-    return [list $a $b]
+    set k [llength $keep]
+    for {set i 0} {$i < $k} {incr i} {
+        for {set j 0} {$j <= $k} {incr j} {
+            set m($i,$j) 0.0
+        }
+        for {set r 0} {$r < $n} {incr r} {
+            set ci [lindex $keep $i $r]
+            for {set j 0} {$j < $k} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) + $ci * [lindex $keep $j $r]}]
+            }
+            set m($i,$k) [expr {$m($i,$k) + $ci * [lindex $ys $r]}]
+        }
+    }
+    for {set col 0} {$col < $k} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $k} {incr row} {
+            if {abs($m($row,$col)) > abs($m($pivot,$col))} {
+                set pivot $row
+            }
+        }
+        for {set j 0} {$j <= $k} {incr j} {
+            set swap $m($col,$j)
+            set m($col,$j) $m($pivot,$j)
+            set m($pivot,$j) $swap
+        }
+        for {set row 0} {$row < $k} {incr row} {
+            if {$row == $col} continue
+            set factor [expr {$m($row,$col) / $m($col,$col)}]
+            for {set j $col} {$j <= $k} {incr j} {
+                set m($row,$j) [expr {$m($row,$j) - $factor * $m($col,$j)}]
+            }
+        }
+    }
+    set result {}
+    set index 0
+    foreach flag $used {
+        if {$flag} {
+            lappend result [expr {$m($index,$k) / $m($index,$index)}]
+            incr index
+        } else {
+            lappend result 0.0
+        }
+    }
+    return $result
 }
 
 if {[llength $argv] < 4} {
@@ -79,16 +146,65 @@ foreach {- name} [regexp -all -inline {v\(([^)]+)\)\s*=} [read_text $fixture]] {
     lappend own [string tolower $name]
 }
 
+# instance names of the project's own subcircuits, from cells/*.spice
+set subckts {}
+set lines {}
+foreach path [glob -nocomplain cells/*.spice] {
+    foreach line [split [read_text $path] "\n"] {
+        lappend lines $line
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            lappend subckts [string tolower $name]
+        }
+    }
+}
+if {[llength $subckts] == 0} {
+    fail "no subcircuits in cells/*.spice; run from the project's root"
+}
+set instances {xdut}
+foreach line $lines {
+    set words [regexp -all -inline {\S+} [string tolower $line]]
+    if {![string match x* [lindex $words 0]]} {
+        continue
+    }
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            break
+        }
+        set last $word
+    }
+    if {$last in $subckts} {
+        lappend instances [lindex $words 0]
+    }
+}
+
 set points {}
+set codes {}
 foreach path $logs {
     puts "nodesets: reading $path"
-    lappend points [read_point $path]
+    foreach pair [read_points $path] {
+        lassign $pair code point
+        lappend codes $code
+        lappend points $point
+    }
 }
 
 # keep nodes inside the cell that every point has
 set names {}
 foreach name [lsort [dict keys [lindex $points 0]]] {
     if {![string match xdut.* $name] || $name in $own} {
+        continue
+    }
+    # nets that the extraction names by position exist only in that netlist
+    if {[string match net_* [lindex [split $name .] end]]} {
+        continue
+    }
+    set inside 1
+    foreach part [lrange [split $name .] 0 end-1] {
+        if {$part ni $instances} {
+            set inside 0
+        }
+    }
+    if {!$inside} {
         continue
     }
     set everywhere 1
@@ -103,27 +219,29 @@ foreach name [lsort [dict keys [lindex $points 0]]] {
 }
 
 set lines [list "* Generated by make nodesets (scripts/nodesets.tcl) from the nodes bench at [llength $logs] corners; do not edit."]
-lappend lines "* Each guess is a + b*vdd, fitted over those operating points."
+lappend lines "* Each guess is a + b*vdd + c*ln(code+1), fitted over [llength $points] operating points."
 set worst 0.0
 set skipped {}
 foreach name $names {
     set xs {}
+    set zs {}
     set ys {}
-    foreach point $points {
+    foreach point $points code $codes {
         lappend xs [dict get $point vdd]
+        lappend zs [expr {log($code + 1.0)}]
         lappend ys [dict get $point $name]
     }
-    lassign [fit $xs $ys] a b
+    lassign [fit $xs $zs $ys] a b c
     set residual 0.0
-    foreach x $xs y $ys {
-        set residual [expr {max($residual, abs($a + $b * $x - $y))}]
+    foreach x $xs z $zs y $ys {
+        set residual [expr {max($residual, abs($a + $b * $x + $c * $z - $y))}]
     }
     if {$residual > 0.05} {
         lappend skipped $name
         continue
     }
     set worst [expr {max($worst, $residual)}]
-    lappend lines [format ".nodeset v(%s)={%.4f%+.4f*vdd}" $name $a $b]
+    lappend lines [format ".nodeset v(%s)={%.4f%+.4f*vdd%+.4f*ln(code+1)}" $name $a $b $c]
 }
 if {[llength $skipped] > 0} {
     puts "nodesets: left out, set by leakage: [join $skipped {, }]"

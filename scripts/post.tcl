@@ -31,12 +31,17 @@ proc post {bench folder} {
         startup {
             set tone [measure::logged $log tone_hz]
             set bad 0
-            for {set case 0} {$case < 5} {incr case} {
+            for {set case 0} {$case < 6} {incr case} {
                 set deviation [measure::logged $log start${case}_dev_v]
                 set rows [measure::read_table [file join $folder start$case.txt]]
                 set t_end [lindex $rows end 0]
-                set phase [measure::phase $rows 1 2 $tone 4 $t_end]
-                set normal [expr {$deviation <= 0.1 && abs($phase + 90.0) <= 0.57}]
+                set phase [measure::phase_fit $rows 1 2 $tone 4 $t_end]
+                if {$case == 0} {
+                    set reference $phase
+                }
+
+                # 1% of f0 is 0.57 degrees of phase at f0
+                set normal [expr {$deviation <= 0.1 && abs($phase - $reference) <= 0.57}]
                 puts [format "start %d: deviation %.4f V, phase %.3f deg, %s" $case $deviation $phase \
                     [expr {$normal ? "normal" : "bad"}]]
                 incr bad [expr {!$normal}]

@@ -115,5 +115,38 @@ test table-inf {a waveform value of inf fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 set failed $::tcltest::numTests(Failed)
+# rows of a tone whose vod sits on an offset and a ramp, as after a forced start
+proc drifting_rows {freq t_end step phase offset slope} {
+    set rows {}
+    for {set t 0.0} {$t <= $t_end + 1e-15} {set t [expr {$t + $step}]} {
+        set w [expr {2.0 * acos(-1.0) * $freq * $t}]
+        set p [expr {$phase * acos(-1.0) / 180.0}]
+        lappend rows [list $t [expr {sin($w)}] [expr {0.01 * sin($w + $p) + $offset + $slope * $t}]]
+    }
+    return $rows
+}
+
+test phase-fit-drift {a -90.6 degree tone on 40 mV falling 0.55 mV/us reads -90.6, where the plain correlation does not} -body {
+    set rows [drifting_rows 2.2e6 8e-6 2e-9 -90.6 0.04 -550.0]
+    set t_end [lindex $rows end 0]
+    set fitted [measure::phase_fit $rows 1 2 2.2e6 4 $t_end]
+    set plain [measure::phase $rows 1 2 2.2e6 4 $t_end]
+    list [expr {abs($fitted + 90.6) < 0.02}] [expr {abs($plain + 90.6) > 0.1}]
+} -result {1 1}
+
+test phase-fit-sign {a lead of 30 degrees reads +30 and a lag -30} -body {
+    set lead [measure::phase_fit [drifting_rows 2.2e6 4e-6 2e-9 30.0 0.0 100.0] 1 2 2.2e6 4 4e-6]
+    set lag [measure::phase_fit [drifting_rows 2.2e6 4e-6 2e-9 -30.0 0.0 100.0] 1 2 2.2e6 4 4e-6]
+    list [expr {abs($lead - 30.0) < 0.02}] [expr {abs($lag + 30.0) < 0.02}]
+} -result {1 1}
+
+test phase-fit-short {a waveform shorter than the cycles asked for fails} -body {
+    measure::phase_fit [drifting_rows 2.2e6 1e-6 2e-9 -90.0 0.0 0.0] 1 2 2.2e6 4 1e-6
+} -returnCodes error -match glob -result {*shorter than 4 cycles*}
+
+test phase-fit-empty {a window without enough samples fails} -body {
+    measure::tone_fit [drifting_rows 2.2e6 4e-6 1e-6 -90.0 0.0 0.0] 2 2.2e6 1e-6 2e-6
+} -returnCodes error -match glob -result {*samples between*}
+
 cleanupTests
 exit [expr {$failed > 0}]

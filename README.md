@@ -6,7 +6,7 @@ palm-phase is a fully differential first-order all-pass phase cell for IHP SG13G
 
 so with the 2.0 uA reference the eight codes place f0 from 0.62 to 4.9 MHz at 27 C. Each half is a current-controlled current conveyor (CCCII+) whose x-terminal resistance Rx = VT/(2*IB) sets the pole, inside the loop of a fully differential folded-cascode difference amplifier, after "Dual-Output All-Pass Filter Employing Fully-Differential Operational Amplifier and Current-Controlled Current Conveyor" (Biolkova, Kolka, Biolek), Section 2. The outputs have low impedance and follow the input common mode, so cells can be cascaded. Power-down with a fast wake serves duty-cycled chains, and a test mode lets a tester read the offset and the bias current at the ATB pad.
 
-This is the first release: every block is hand-written SPICE on the kit's devices and the whole cell is simulated in ngspice. The layout, the real-number model and the test-mode controller come later (see Pending).
+This is the second release: every block is hand-written SPICE on the kit's devices, and the core's conveyor pair, op-amp and capacitor pair are drawn with the kit's PCells by short scripts, clean in DRC and LVS. Every row of the sign-off runs on their extracted netlists. The real-number model and the test-mode controller come later (see Pending).
 
 ## Block diagram
 
@@ -85,22 +85,27 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcltest,
 | command | what it does |
 |---|---|
 | `make sim` | the main job: the whole cell at tt through `signoff sim`, f0 at each code (tune), THD and supply current |
-| `make test` | the project's own tests, the pending list, then `signoff run` on signoff/palm_phase.toml |
+| `make test` | the project's own tests, the pending list, the drawn cells (`make layout`, `make rules`), then `signoff run` on the three drawn cells' configurations and on signoff/palm_phase.toml |
 | `make bench B=NAME C=CORNER` | one bench at one corner (corners tt, slow_cold, fast_hot) |
-| `make errterms` | the conveyor's alpha, beta, R'x, Rp and Cp put through Eq. (10), (13) and (15) of the reference paper, beside the whole cell's AC (C=CORNER, default tt) |
-
-CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool, and runs `make test`. A whole CI run on a clean clone took 4 minutes (242 s) of wall time on 8 cores, most of it in `signoff run`.
+| `make layout` | the GDS of the drawn cells (cpair, cccii_pair, opamp) from their scripts in layout/ |
+| `make rules` | the project's own check of LU.b and the wide-metal spacing rules on every drawn cell |
+| `make layout-png` | the pictures of the drawn cells in doc/ |
+| `make nodesets` | the starting guesses of benches/nodesets.inc, fitted over operating points at codes 0, 3 and 7 at the three corners; run it after any change that moves the operating point |
+| `make errterms` | the conveyor's alpha, beta, R'x, Rp and Cp put through Eq. (10), (13) and (15) of the reference paper, beside the whole cell's AC, and each term's share of the f0 deficit (C=CORNER, default tt) |
+| `make crossings` | each block's bench at five crossing corners, outside CI; writes doc/crossings.md |
+| `make startup-sweep` | the start-op bench over 30 mismatch samples at every corner, outside CI; writes doc/startup_sweep.md |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | one hand-written subcircuit a block |
-| benches | plain ngspice decks, one a bench; fixture.inc is the common test fixture of the whole cell |
-| scripts | the gain-error terms (errterms.tcl) and the waveform measurements of the benches' post step |
-| signoff | the locked limits, the configuration and the pending list |
-| tests | tests of the scripts, with their cases |
-| doc | the design review table and the design notes |
+| layout | the scripts that draw the conveyor pair, the op-amp and the capacitor pair with the kit's PCells, the own rule check (rules.py) and the picture script |
+| benches | plain ngspice decks, one a bench; fixture.inc is the common test fixture of the whole cell, nodesets.inc its generated starting guesses |
+| scripts | the gain-error terms, the waveform measurements of the benches' post step, the starting-guess fit and the crossing-corner report |
+| signoff | the locked limits, the configurations of the cell and of each drawn cell, and the pending list |
+| tests | tests of the scripts and of the rule check, with their cases, and the planted faults |
+| doc | the design review table, the design notes, the crossing-corner and start-up reports, and pictures of the drawn cells |
 
 ## Pending
 

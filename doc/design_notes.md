@@ -14,13 +14,24 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Offset bench without an operating point in two samples.** With the inputs shorted, two of 30 mismatch samples found no operating point at a relative tolerance of 1e-3. The bench now reads outp and outn in one transient (the mux flips at 1 us), so each code needs one operating point instead of four, and runs at 2e-3. A sample solved both ways read the same offset to 1 uV. With the power-down ties below, all 30 samples solve.
 
-**A second DC state with one summing node low.** In one or two of 30 mismatch samples of the f0 bench, depending on the netlist, the operating point put one summing node at 0.12 V and the other at 1.13 V, with the outputs at the input common mode. Below vcn the spare pair takes the F tail and the amplifier stops seeing the summing nodes, so any pair of summing-node voltages below vcn that the z sinks can hold is a DC solution. The cell's response there is wrong (gain 4 at 1 MHz). A wake from power-down at tt moved the summing nodes of one such sample back up towards the input, so the state is not reached from the power-down holds in that run; the operating point of the f0 bench still finds it. A clamp from y to z with its gate on y held the nodes only at 0.72 V, below vcn, and did not help. Not fixed; the f0 ratio over mismatch stays an unmet stretch row.
+**A second DC state with one summing node low.** In one or two of 30 mismatch samples of the f0 bench, depending on the netlist, the operating point put one summing node at 0.12 V and the other at 1.13 V, with the outputs at the input common mode. Below vcn the spare pair takes the F tail and the amplifier stops seeing the summing nodes, so any pair of summing-node voltages below vcn that the z sinks can hold is a DC solution. The cell's response there is wrong (gain 4 at 1 MHz). A wake from power-down at tt moved the summing nodes of one such sample back up towards the input, so the state is not reached from the power-down holds in that run; the operating point of the f0 bench still finds it. A clamp from y to z with its gate on y held the nodes only at 0.72 V, below vcn, and did not help. The spare pair's gate (now vsp) is taken from a level chain on the S tail, about 0.45 V under the input common mode at every corner, and a lift from vdd, off in normal operation, raises a summing node that falls under vref, about 0.25 V under the input common mode. The start-op bench then finds the normal state from each summing node guessed low and high over 30 samples.
 
 **Input follower in trouble at every failed solve.** Failed operating points (thd at slow_cold, two offset samples) and stalled transients all named the P half's input follower. In power-down its emitter, its collector and the stack's middle node floated between junctions with no current. Three minimum switches now tie them to y in power-down, so every HBT sits at zero bias there; the thd run at slow_cold and the offset samples that had failed then solved. As NMOS switches they stalled the first wake of the fast_hot tran run at 10.07 us; as PMOS switches (gate on pdb) the run goes through, and that is what the cell has.
 
-**Transient stalled where ok switches.** The tran bench stalls (timestep too small, naming the input follower) at the moment ok snaps high during the dvdd ramp, while the core is still in power-down and none of its nodes move. Which corner stalls changes with small edits: gear, a smaller gmin, trtol, tolerances of 5e-4 to 2e-3 and dvdd ramps of 0.2, 0.5, 1 and 3 us each moved or removed the stall at one corner and not at another. The bench now ramps dvdd in 0.5 us, 5 us after vdd; tt and slow_cold run through, fast_hot stalls at 7.30 us. Not fixed.
+**Transient stalled where ok switches.** The tran bench stalls (timestep too small, naming the input follower) at the moment ok snaps high during the dvdd ramp, while the core is still in power-down and none of its nodes move. Which corner stalls changes with small edits: gear, a smaller gmin, trtol, tolerances of 5e-4 to 2e-3 and dvdd ramps of 0.2, 0.5, 1 and 3 us each moved or removed the stall at one corner and not at another. A step limit of 1/200 of the tone period (2 ns at tt, in place of 1/50) runs the bench through at all three corners; at tt, gmin at 1e-11 and trtol at 10 with the old step still stalled at 7.36 and 7.60 us. The start-up bench uses the same limit. With the short step the tt run takes 42 s, less than before, because fewer steps are rejected.
 
-**HBT Vce of 1.58 V at fast_hot.** Before the power-down ties and the pd hold, the tran bench read 1.576 V at fast_hot (ff, 3.6 V, 85 C) against 1.5 V; the x follower's collector sits one mirror Vsg below 3.6 V. The run now stalls at fast_hot (above), so the figure is not measured there. Not fixed.
+**HBT Vce of 1.58 V at fast_hot.** Before the power-down ties and the pd hold, the tran bench read 1.576 V at fast_hot (ff, 3.6 V, 85 C) against 1.5 V; the x follower's collector sits one mirror Vsg below 3.6 V. An NMOS cascode with its gate on vdd now holds that collector about VDD/2 above x, and the input follower's collector sits one Vbe under the stack top through an HBT cascode, so every HBT stays between 0.4 and 1.2 V in steady state (cccii bench).
+
+**Outputs at the rail for 2 to 3 us after every wake.** Each wake lifts both outputs and summing nodes to within 50 mV of vdd (3.27 V at tt, 3.60 V at fast_hot) before they settle, at every corner. The op-amp's fold sources come up with ibias in about 0.2 us, while its tails wait for vbn, which charges about 40 pF of tail gates from 40 uA, so for about 1 us the fold current has nowhere to go but the outputs. The conveyor adds to it: its 20 um long sink master charges 3 to 4 pF from IB, so the stack top rises to vdd before the emitter sink turns on. Capacitors from pd to ib and from pdb to the sink master brought the conveyor up in 0.3 us, but the outputs still rose on the op-amp alone. Feeding the cascode bias vcp from vbn, so that the fold current waits for the tails, settled at tt and slow_cold into a state with a summing node at vdd. Neither change is in the cell. The wake row is met with the excursion, and the HBTs stay under the Vce row through it (tran bench). Not fixed.
+
+**Servo integrator pulled 0.4 V at the first wake.** With the integrator held through the supply ramp, the tran bench read vod = -73 mV 10 us after the first wake at tt. During the excursion above, the servo's output pair has its gates near vdd, its tail node follows them up, and the pair conducts backwards from the mirror into the integrator until it sits one Vgs below the outputs (2.05 V at tt). A held state is therefore lost at every wake, so the integrator is now preset to the balance point (the input, through a transmission gate) in power-down and for about 4 us after it, from an rhigh and cap_cmim delay on the servo's own pd. tt then reads -2.4 mV and slow_cold -1.5 mV. fast_hot reads -10 mV: the servo's tail node, left high by the excursion, comes back at the 10 nA tail current over tens of microseconds after the preset lets go, and the integrator drifts about 15 mV meanwhile. The plain operating point there reads -1.0 mV, so the drift is the excursion's. Not fixed; the vod_dc_wake row is pending at fast_hot.
+
+**Preset through the servo's own vcm was too slow.** The first preset switch tied the integrator to vcm, the servo's copy of the input common mode; vcm reaches the 10 pF integrator only through 0.5 MOhm, so the preset took about 5 us. The switch now goes to inp.
+
+**Power-down current of 1.5 uA from the spare pair's level.** A pull-down on vsp for power-down drew current from the level divider, which runs from the S tail through rhigh. Only the lift's bias (vlift) is pulled down now; the divider carries nothing with the tails off.
+
+**Operating points that failed or took a minute.** Over 30 mismatch samples at tt, two to five samples found no operating point by Newton, gmin stepping or source stepping, and fell back to ngspice's transient start, whichever of noopiter, gmin at 1e-10, gminsteps, srcsteps or itl1 was tried; the choice that mended one sample broke another. Where they converged, the operating points took 30 to 90 s each in gmin stepping. The guesses now cover every net of the project's own subcircuits (213 nodes), each fitted as a + b*vdd over the operating points at the three corners (`make nodesets`, scripts/nodesets.tcl). Every sample of the f0 bench then solves by Newton from the guesses, and the 30 samples take 15 s of wall time. The guesses must be made again after a change that moves the operating point.
+
 
 **HBT self-heating returned NaN.** The npn13G2 thermal node reported NaN at zero current, as in power-down, and with the kit's self-heating on, a whole run failed its operating points at fast_hot (f0, ac, thd, stab and 8 of 30 offset samples). Self-heating is off on every loop HBT (selft=0); at a few uA it is below 0.1 K.
 
@@ -36,7 +47,7 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Copy-ratio match of 4.6% sigma.** The small mirror input node cannot match to 1.5%. The copy ratio enters alpha and R'x alike, so f0 spreads only 1.5% sigma from it (10 samples of the cccii bench at tt).
 
-**Input follower Vce down to 0.18 V at fast_hot.** The NMOS cascode on the follower's collector has a body-raised Vgs. Wider cascodes add about 0.12 V but slow the y path; the 4/1 um device stays. Not fixed.
+**Input follower Vce down to 0.18 V at fast_hot.** The NMOS cascode on the follower's collector has a body-raised Vgs. Wider cascodes add about 0.12 V but slow the y path. An HBT cascode with its base on the stack top replaced it, so the follower's Vce is one Vbe at every corner; its own collector hangs from an NMOS with its gate on vdd.
 
 ## Amplifier (opamp)
 
