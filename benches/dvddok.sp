@@ -9,10 +9,10 @@ Vidd supply vdd_cell 0
 Vlogic dvdd 0 pwl(0 0 7u 0 8u {dvdd} 200u {dvdd} 201u 0)
 Vss vss 0 0
 
-* pd bit from its level shifter
-Vpdin pdin_src 0 pwl(0 0 160u 0 160.001u {vdd} 199u {vdd} 199.001u 0)
-Rpdin pdin_src pdin 1k
-Xwpdin pdin vss cparasitic c=10f
+* pd bit from its level shifter, driven directly
+* Through 1 kOhm into 10 fF the node's 10 ps time constant stalled the fast_cold crossing
+* (timestep too small at pdin, 2.7 us) with nothing switching.
+Vpdin pdin 0 pwl(0 0 160u 0 160.001u {vdd} 199u {vdd} 199.001u 0)
 
 Xdetect dvdd pdin pd pdb ok okb vdd_cell vss dvddok
 

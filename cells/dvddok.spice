@@ -34,6 +34,10 @@ XPhold sense ok vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.15p ad=0.15p ps=1.6u pd=1
 * as present, so dvdd is pulled to vss while okb is high. Minimum-width
 * stack devices keep that coupling small enough for the clamp to win.
 XNclamp dvdd okb vss vss sg13_hv_nmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
+* A second clamp follows sense, which rises with vdd from the start of the ramp, while okb
+* is still too low to hold the clamp above. At 85 C the coupled dvdd (0.64 V) otherwise
+* turned the sense device on early, and ok latched. 2/1u: 4/1u stalled the fast_cold crossing.
+XNclamps dvdd sense vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
 
 * ramp coupling
 * Sense is coupled to vdd and ok to vss, so that ok starts low whatever

@@ -162,7 +162,7 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - blocker
      - The spare pair's gate (vsp) follows the input common mode, 0.41 to 0.48 V under it; a
        lift, off in normal operation, raises a summing node that falls under vref (0.25 to
-       0.38 V under the input common mode); the CMFB reference takes G = 0.3 of the summing
+       0.38 V under the input common mode); the CMFB reference takes G = 0.5 of the summing
        nodes. Starting guesses cover every net (``make nodesets``), so every sample solves by
        Newton.
      - Row ``startup`` (start-up bench, every corner); project rows ``startup_mismatch``

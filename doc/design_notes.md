@@ -26,6 +26,8 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Servo integrator pulled 0.4 V at the first wake.** With the integrator held through the supply ramp, the tran bench read vod = -73 mV 10 us after the first wake at tt. During the excursion above, the servo's output pair has its gates near vdd, its tail node follows them up, and the pair conducts backwards from the mirror into the integrator until it sits one Vgs below the outputs (2.05 V at tt). A held state is therefore lost at every wake, so the integrator is now preset to the balance point (the input, through a transmission gate) in power-down and for about 4 us after it, from an rhigh and cap_cmim delay on the servo's own pd. tt then reads -2.4 mV and slow_cold -1.5 mV. fast_hot reads -10 mV: the servo's tail node, left high by the excursion, comes back at the 10 nA tail current over tens of microseconds after the preset lets go, and the integrator drifts about 15 mV meanwhile. The plain operating point there reads -1.0 mV, so the drift is the excursion's. Not fixed; the vod_dc_wake row is pending at fast_hot.
 
+**Servo tails held at vss through the preset: worse.** To bring the output pair's tail back at once, both servo tails were pulled to vss while the preset held after a wake (two series switches each, gated by the preset and pdb). When the preset let go the two pairs did not come back equally, and vod read +67 mV at tt and +86 mV at fast_hot 10 us after the wake. Not kept.
+
 **Preset through the servo's own vcm was too slow.** The first preset switch tied the integrator to vcm, the servo's copy of the input common mode; vcm reaches the 10 pF integrator only through 0.5 MOhm, so the preset took about 5 us. The switch now goes to inp.
 
 **Power-down current of 1.5 uA from the spare pair's level.** A pull-down on vsp for power-down drew current from the level divider, which runs from the S tail through rhigh. Only the lift's bias (vlift) is pulled down now; the divider carries nothing with the tails off.
@@ -51,6 +53,8 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 ## Amplifier (opamp)
 
+**Summing nodes 0.27 V low in one mismatch sample.** With the CMFB reference at G = 0.3 of the summing nodes, sample 22 of 30 at slow_cold put both summing nodes 0.275 V under the input common mode (0.16 V at tt), below vref, so the lift carried current into them and the gain at f0/20 fell by 1.97 dB. The summing nodes settle at the CMFB offset over G from the input, so the reference now takes half of each (four 2 um fingers a side moved from the input gates to the summing-node gates; the drawn row keeps its centroid).
+
 **CMFB offset of 17 to 20 mV.** A fold-current surplus, unequal finger widths and reference drains at vdd while the sense drains sat on the fold nodes. 2 um fingers throughout the CMFB pair, NMOS cascodes with their gates on vdd, and a 2.5 uA trim sink on each output fixed it.
 
 **No DC solution at slow_cold.** The tail currents moved with the input common mode through channel-length modulation, and the amplifier could not sink the 2*IB it must sink at vout = vin. Tails and their reference went from 2 to 6 um length.
@@ -68,5 +72,7 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 **Bias DAC wake of 1.7 us.** Too much capacitance on the mirror gate. Mirrors are 12 um long and the 10 uA amplifier bias is one short 21.4/3 um device, which spreads it 9.7 to 10.4 uA over the corners.
 
 **dvddok drew 2.7 uA after the vdd ramp, then 14.5 nA at fast_hot, and a floating dvdd gave a false ok.** A hold PMOS driven by ok and a MIM capacitor from the sense node to vdd fix the first; twelve 0.15/60 um devices the second; a clamp gated by okb and a MIM capacitor on ok the third.
+
+**Floating dvdd read as present at 85 C.** The crossing runs (`make crossings`) showed ok rising on a floating dvdd at slow MOS hot and fast MOS hot at 3.0 V, and the block bench then showed the same at fast_hot. Early in the vdd ramp the stack gates couple the floating dvdd up to 0.64 V while okb is only 0.5 V, so the okb-gated clamp is still off, and at 85 C the sense device turns on, ok rises and the clamp stays off for good. A second clamp gated by sense, which rises with vdd from the start, holds the floating dvdd at 0.41 to 0.53 V at every corner and crossing; a longer hold device had not helped. The block bench drives pdin directly, because its 1 kOhm and 10 fF node stalled the fast_cold run.
 
 **Level-shifter static current of 1 to 6 nA.** The input inverter's thin-oxide gate leakage; it is now 0.3/0.13 um, since a longer device leaked more.
