@@ -69,7 +69,7 @@ doc/%.png: $(BUILD)/gds/%.gds layout/png.py
 	$(KLAYOUT) -rd cell=$* -r layout/png.py
 
 # own layout rules (LU.b, wide-metal spacing) on every drawn cell
-rules:
+rules: layout
 	@test -n "$(PYTHON_EXE)" || { echo "make rules: PYTHON_EXE is not set (a Python with the klayout module)"; exit 2; }
 	@test -n "$(wildcard $(BUILD)/gds/*.gds)" || { echo "make rules: no GDS in $(BUILD)/gds, run make layout first"; exit 2; }
 	$(PYTHON_EXE) layout/rules.py $(wildcard $(BUILD)/gds/*.gds)

@@ -35,10 +35,8 @@ Rpd pds pd 100
 * test controls
 Vts tss 0 dc {dvdd*tmshort} pwl(0 {dvdd*tmshort*settled} 10n {dvdd*tmshort*settled} 11n {dvdd*tmshort})
 Vae aes 0 dc {dvdd*atben} pwl(0 {dvdd*atben*settled} 10n {dvdd*atben*settled} 11n {dvdd*atben})
-* atb_sel0 flips at tsel, which lies past any run unless a bench moves it. Its 5 ns edge
-* lets two mismatch samples of the offset bench through a stall (timestep too small) that a
-* 1 ns edge met at 1.0025 us; with gear in place of the edge they read the same to 1 uV.
-Vs0 s0s 0 dc {dvdd*atbsel0} pwl(0 {dvdd*atbsel0*settled} 10n {dvdd*atbsel0*settled} 11n {dvdd*atbsel0} {tsel} {dvdd*atbsel0} {tsel+5n} {dvdd*(1-atbsel0)})
+* atb_sel0 flips at tsel, which lies past any run unless a bench moves it
+Vs0 s0s 0 dc {dvdd*atbsel0} pwl(0 {dvdd*atbsel0*settled} 10n {dvdd*atbsel0*settled} 11n {dvdd*atbsel0} {tsel} {dvdd*atbsel0} {tsel+1n} {dvdd*(1-atbsel0)})
 Vs1 s1s 0 dc {dvdd*atbsel1} pwl(0 {dvdd*atbsel1*settled} 10n {dvdd*atbsel1*settled} 11n {dvdd*atbsel1})
 Rts tss tm_short 100
 Rae aes atb_en 100

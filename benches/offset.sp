@@ -1,6 +1,6 @@
 offset bench: differential output offset in input-short mode, read at the ATB pad
 .include fixture.inc
-.param code=3 tmshort=1 atben=1 atbsel0=0 settled=1 tsel=1u
+.param code=3 tmshort=1 atben=1 atbsel0=0 settled=1
 Iref rsup iref dc 2u
 * Two of 30 mismatch samples found no operating point in test mode at 1e-3;
 * at 2e-3 they solve, and a sample solved both ways read the same to 1 uV.
@@ -11,16 +11,20 @@ Vin sin 0 {vdd/2-5m}
 Vpd pds 0 0
 
 .control
+* outp on the pad, then outn, each from its own operating point
+* A transient that flipped the mux at 1 us stalled (timestep too small at the x follower)
+* in up to 12 of 30 samples, whichever edge it had.
 foreach c 3 0 7
-  * outp on the pad until 1 us, then outn; the servo starts from its operating point
   alterparam code = $c
+  alterparam atbsel0 = 0
   reset
-  tran 10n 2u 0 10n
-  meas tran vatbp avg v(atb) from = 0.6u to = 1u
-  meas tran vatbn avg v(atb) from = 1.6u to = 2u
-  let vos = (vatbp - vatbn) * 1e3
-  let vint = v(xdut.xcore.xsv.db)
-  let servo_drift_mv_per_ms = abs(vint[length(time) - 1] - vint[0]) / 2u
+  op
+  let vatbp = v(atb)
+  set vatbp_s = "$&vatbp"
+  alterparam atbsel0 = 1
+  reset
+  op
+  let vos = ($vatbp_s - v(atb)) * 1e3
   if $c = 3
     let vos_mv = vos
     print vos_mv
@@ -33,8 +37,16 @@ foreach c 3 0 7
     let vos_code7_mv = vos
     print vos_code7_mv
   end
-  print servo_drift_mv_per_ms
   destroy all
 end
+
+* the servo's integrator stays where the operating point put it, at code 3
+alterparam code = 3
+alterparam atbsel0 = 0
+reset
+tran 10n 2u 0 10n
+let vint = v(xdut.xcore.xsv.db)
+let servo_drift_mv_per_ms = abs(vint[length(time) - 1] - vint[0]) / 2u
+print servo_drift_mv_per_ms
 .endc
 .end

@@ -34,20 +34,12 @@ XRr1 inp vcm vss rhigh w=0.5u l=360u
 XRr2 inn vcm vss rhigh w=0.5u l=360u
 XCr vcm vss cap_cmim w=20u l=20u
 
-* preset the integrator to the steering balance in power-down and for about 4 us after it
-* Each wake lifts both outputs to near vdd for 2 to 3 us, and the output pair then conducts
-* backwards into db, so a held state is lost at every wake anyway. The switch goes to inp,
-* not to vcm, because vcm reaches the 10 pF integrator only through 0.5 MOhm (5 us).
-* 1.9 MOhm rhigh (w=0.5u l=600u) and 3.2 pF cap_cmim (46/46u): 0.69*RC near 4 us at tt
-XRpd pd pdr vss rhigh w=0.5u l=600u
-XCpd pdr vss cap_cmim w=46u l=46u
-* 0.3/2u: slow input, little crowbar while pdr crosses
-XMpi1 prb pdr vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMni1 prb pdr vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMpi2 pre prb vdd vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMni2 pre prb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpn db pre inp vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpp db prb inp vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* preset the integrator to the steering balance in power-down
+* pd is high while the supplies come up, so after a supply ramp the servo starts at its
+* balance point and not at the rail where the ramp left it. db goes to inp, because vcm
+* reaches the 10 pF integrator only through 0.5 MOhm (5 us).
+XMpn db pd inp vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpp db pdb inp vdd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * steering pair; its tail is an IB copy from the bias DAC, so the correction stays a fixed share of the stack current
 * a rising vod - vid lifts db and draws more trim current from the N half

@@ -125,9 +125,9 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - After a long power-down the servo's integrating capacitor has leaked (0.6 V in 1 s
        at ff, 85 C), and a short wake cannot re-null the offset.
      - major
-     - The integrator is preset to its balance point in power-down and for about 4 us after
-       each wake (D3), so no held state is relied on; the servo then nulls the offset again
-       over some hundred microseconds.
+     - The integrator is preset to its balance point in power-down (D3), so no held state is
+       relied on; the servo nulls the offset again over some hundred microseconds after each
+       wake.
      - Project row ``vod_dc_wake``; stretch row ``servo_droop``.
    * - S3
      - With the CMFB sense resistors tied to the op-amp's own outputs inside the block, the
@@ -172,9 +172,11 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - After the supply ramp the servo's integrator sat at a rail: vod -136 mV at fast_hot,
        10 us after the first wake.
      - major
-     - The integrator is preset to its balance point in power-down and for about 4 us after
-       each wake, because each wake's output excursion drags it 0.4 V (design notes). The
-       steering range is plus and minus 43.75% of the stack current, 27 to 48 mV of trim.
+     - The integrator is preset to its balance point in power-down, which covers the supply
+       ramp. Each wake's output excursion still drags it 0.4 V, and a preset held past the
+       wake moved the gain inside the wake window (design notes), so the DC of vod 10 us
+       after the first wake is not met. The steering range is plus and minus 43.75% of the
+       stack current, 27 to 48 mV of trim.
      - Project row ``vod_dc_wake`` (tran bench, every corner); stretch row ``servo_droop``
        (droop bench, fast_hot).
    * - D4

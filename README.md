@@ -111,6 +111,6 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcltest,
 
 Only SIGNOFF PASS signs the cell off; this release ends with SIGNOFF OPEN. signoff/pending lists, with its figures:
 
-- the tran bench at fast_hot, which stalls where ok switches during the dvdd ramp, so the phase and HBT Vce rows are not measured there (an earlier netlist read 1.576 V, above the 1.5 V row);
-- the stretch rows f0 over temperature and f0 over mismatch; the mismatch run also shows a second DC state of the cell with one summing node low;
-- the parts of later releases: the real-number model, the test-mode controller tmctl with its bench and flow, the core layout with its kind analog configurations, the four planted faults, and a fast servo phase at each wake.
+- the project row for the DC of vod 10 us after the first wake, missed at fast_hot, where the wake's output excursion disturbs the servo (design notes, Whole cell);
+- the stretch row f0 over temperature, whose operating point at 85 C does not converge;
+- the parts of the third release: the real-number model, the test-mode controller tmctl with its bench and flow, and their two planted faults.

@@ -55,26 +55,26 @@ Where a check has several figures, the cell shows the worst, or the range for a 
 
 | block | check | bound | slow_hot | fast_cold | fast_hot_low | fast_wcs | slow_bcs |
 |---|---|---|---|---|---|---|---|
-| dvddok | ok through the vdd ramp | = 1 | 1 | - **miss** | 1 | - **miss** | 1 |
-| dvddok | pd and pdb in each state | = 1 | 1 | - **miss** | 1 | - **miss** | 1 |
-| dvddok | no ok on a floating dvdd | = 1 | 0 **miss** | - **miss** | 0 **miss** | - **miss** | 1 |
-| dvddok | dvdd at which ok rises | 0.6 to 1.0 V | 0.8383 | - **miss** | 0.7442 | - **miss** | 0.8889 |
-| dvddok | ok release after dvdd loss | at most 20 us | 10.64 | - **miss** | 8.874 | - **miss** | 6.917 |
-| dvddok | static current, worst state | at most 30 nA | 5.09 | - **miss** | 6.385 | - **miss** | 7.884 |
+| dvddok | ok through the vdd ramp | = 1 | 1 | 1 | 1 | 1 | 1 |
+| dvddok | pd and pdb in each state | = 1 | 1 | 1 | 1 | 1 | 1 |
+| dvddok | no ok on a floating dvdd | = 1 | 1 | 1 | 1 | 1 | 1 |
+| dvddok | dvdd at which ok rises | 0.6 to 1.0 V | 0.8444 | 0.8452 | 0.7503 | 0.8091 | 0.8946 |
+| dvddok | ok release after dvdd loss | at most 20 us | 11.52 | 4.844 | 9.747 | 7.167 | 7.583 |
+| dvddok | static current, worst state | at most 30 nA | 5.09 | 14.51 | 6.388 | 9.643 | 7.884 |
 | cccii | x solved | = 0 | 0 | 0 | 0 | 0 | 0 |
-| cccii | f0 factor, codes 3, 0 and 7 | 0.85 to 1.05 | 0.939 to 0.9484 | 0.9599 to 0.9712 | 0.9389 to 0.9488 | 0.9468 to 0.9578 | 0.9534 to 0.962 |
+| cccii | f0 factor, codes 3, 0 and 7 | 0.85 to 1.05 | 0.939 to 0.9483 | 0.9599 to 0.9711 | 0.9388 to 0.9487 | 0.9467 to 0.9577 | 0.9534 to 0.9619 |
 | cccii | alpha, codes 3, 0 and 7 | 0.95 to 1.02 | 0.9805 to 0.9832 | 0.9819 to 0.9845 | 0.9786 to 0.9816 | 0.9797 to 0.9824 | 0.9825 to 0.985 |
-| cccii | z-mirror pole over f0, codes 3, 0 and 7 | at least 40 | 98.72 | 86.42 | 101.5 | 93.59 | 92.6 |
+| cccii | z-mirror pole over f0, codes 3, 0 and 7 | at least 40 | 98.65 | 86.38 | 101.4 | 93.52 | 92.55 |
 | cccii | largest HBT Vce, on and in power-down | at most 1.5 V | 0.8881 | 1.118 | 1.018 | 1.06 | 0.927 |
 | biasdac | IB error, eight codes | at most 5 % | 0.262 | 0.3147 | 0.2095 | 0.1534 | 0.3254 |
 | biasdac | ibp against ibn | at most 1 % | 5.537e-9 | 1.107e-8 | 2.77e-9 | 5.543e-9 | 1.107e-8 |
 | biasdac | ibmon against ibp | at most 3 % | 0.2988 | 0.678 | 0.2084 | 0.2526 | 0.4475 |
 | biasdac | amplifier bias ibop | 9 to 11 uA | 9.856 | 10.2 | 9.719 | 9.965 | 10.06 |
 | biasdac | wake after power-down | at most 1 us | 0.5162 | 0.2417 | 0.5475 | 0.2535 | 0.4378 |
-| opamp | GBW | at least 120 MHz | 255.9 | 325.2 | 266.5 | 296.7 | 287 |
-| opamp | differential phase margin | at least 55 deg | 70.05 | 67.98 | 69.92 | 68.72 | 69.19 |
-| opamp | common-mode phase margin | at least 45 deg | 128.6 | 122.3 | 124.9 | 121.6 | 129.2 |
-| opamp | all-pass lag at 5.9 MHz | -5 to 5 deg | 2.113 | 1.649 | 2.09 | 1.705 | 2.066 |
+| opamp | GBW | at least 120 MHz | 253.7 | 322.4 | 264.2 | 294.2 | 284.5 |
+| opamp | differential phase margin | at least 55 deg | 70.18 | 68.09 | 70.04 | 68.83 | 69.32 |
+| opamp | common-mode phase margin | at least 45 deg | 136.8 | 131.8 | 135.6 | 134.1 | 133.8 |
+| opamp | all-pass lag at 5.9 MHz | -5 to 5 deg | 2.179 | 1.719 | 2.159 | 1.768 | 2.141 |
 | atbmux | select sequence | = 1 | 1 | 1 | 1 | 1 | 1 |
 | atbmux | on resistance | at most 10000 Ohm | 8382 | 2386 | 5220 | 3465 | 5222 |
 | lvlup | safe state without dvdd | = 1 | 1 | 1 | 1 | 1 | 1 |
@@ -86,54 +86,49 @@ Where a check has several figures, the cell shows the worst, or the range for a 
 
 ## Misses
 
-14 checks missed in 4 runs. Each miss stays open until the block is mended, with the case kept as a project row, or is listed in signoff/pending.
-
-- dvddok at slow_hot, no ok on a floating dvdd: dvddok_float_ok = 0
-- dvddok at fast_cold, all 6 checks: signoff sim exited 1: dvddok fast_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.76264e-06, timestep = 2.5e-20: trouble with node "pdin", tran simulation(s) aborted and 1 more; see build/crossings/dvddok.fast_cold/spec/dvddok/fast_cold/run.log
-- dvddok at fast_hot_low, no ok on a floating dvdd: dvddok_float_ok = 0
-- dvddok at fast_wcs, all 6 checks: signoff sim exited 1: dvddok fast_wcs: ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.12518e-06, timestep = 2.5e-20: trouble with node "pdin", tran simulation(s) aborted and 1 more; see build/crossings/dvddok.fast_wcs/spec/dvddok/fast_wcs/run.log
+None: every block met every check at every crossing.
 
 ## Runs
 
 Each column of a block above comes from one run. You repeat one with its command from the project's root; `make crossings` runs them all, two at a time, and then this script.
 
-The simulations took 64 s of wall time from the first start to the last end.
+The simulations took 54 s of wall time from the first start to the last end.
 
 | block | crossing | command | exit | seconds |
 |---|---|---|---|---|
-| dvddok | slow_hot | `signoff sim -j 1 signoff/crossings.toml dvddok --corner slow_hot --out build/crossings/dvddok.slow_hot` | 0 | 9 |
-| dvddok | fast_cold | `signoff sim -j 1 signoff/crossings.toml dvddok --corner fast_cold --out build/crossings/dvddok.fast_cold` | 1 | 2 |
-| dvddok | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml dvddok --corner fast_hot_low --out build/crossings/dvddok.fast_hot_low` | 0 | 9 |
-| dvddok | fast_wcs | `signoff sim -j 1 signoff/crossings.toml dvddok --corner fast_wcs --out build/crossings/dvddok.fast_wcs` | 1 | 2 |
-| dvddok | slow_bcs | `signoff sim -j 1 signoff/crossings.toml dvddok --corner slow_bcs --out build/crossings/dvddok.slow_bcs` | 0 | 10 |
-| cccii | slow_hot | `signoff sim -j 1 signoff/crossings.toml cccii --corner slow_hot --out build/crossings/cccii.slow_hot` | 0 | 9 |
-| cccii | fast_cold | `signoff sim -j 1 signoff/crossings.toml cccii --corner fast_cold --out build/crossings/cccii.fast_cold` | 0 | 5 |
-| cccii | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml cccii --corner fast_hot_low --out build/crossings/cccii.fast_hot_low` | 0 | 9 |
-| cccii | fast_wcs | `signoff sim -j 1 signoff/crossings.toml cccii --corner fast_wcs --out build/crossings/cccii.fast_wcs` | 0 | 8 |
-| cccii | slow_bcs | `signoff sim -j 1 signoff/crossings.toml cccii --corner slow_bcs --out build/crossings/cccii.slow_bcs` | 0 | 9 |
-| biasdac | slow_hot | `signoff sim -j 1 signoff/crossings.toml biasdac --corner slow_hot --out build/crossings/biasdac.slow_hot` | 0 | 3 |
-| biasdac | fast_cold | `signoff sim -j 1 signoff/crossings.toml biasdac --corner fast_cold --out build/crossings/biasdac.fast_cold` | 0 | 3 |
-| biasdac | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml biasdac --corner fast_hot_low --out build/crossings/biasdac.fast_hot_low` | 0 | 3 |
-| biasdac | fast_wcs | `signoff sim -j 1 signoff/crossings.toml biasdac --corner fast_wcs --out build/crossings/biasdac.fast_wcs` | 0 | 3 |
+| dvddok | slow_hot | `signoff sim -j 1 signoff/crossings.toml dvddok --corner slow_hot --out build/crossings/dvddok.slow_hot` | 0 | 8 |
+| dvddok | fast_cold | `signoff sim -j 1 signoff/crossings.toml dvddok --corner fast_cold --out build/crossings/dvddok.fast_cold` | 0 | 8 |
+| dvddok | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml dvddok --corner fast_hot_low --out build/crossings/dvddok.fast_hot_low` | 0 | 8 |
+| dvddok | fast_wcs | `signoff sim -j 1 signoff/crossings.toml dvddok --corner fast_wcs --out build/crossings/dvddok.fast_wcs` | 0 | 8 |
+| dvddok | slow_bcs | `signoff sim -j 1 signoff/crossings.toml dvddok --corner slow_bcs --out build/crossings/dvddok.slow_bcs` | 0 | 7 |
+| cccii | slow_hot | `signoff sim -j 1 signoff/crossings.toml cccii --corner slow_hot --out build/crossings/cccii.slow_hot` | 0 | 7 |
+| cccii | fast_cold | `signoff sim -j 1 signoff/crossings.toml cccii --corner fast_cold --out build/crossings/cccii.fast_cold` | 0 | 3 |
+| cccii | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml cccii --corner fast_hot_low --out build/crossings/cccii.fast_hot_low` | 0 | 7 |
+| cccii | fast_wcs | `signoff sim -j 1 signoff/crossings.toml cccii --corner fast_wcs --out build/crossings/cccii.fast_wcs` | 0 | 6 |
+| cccii | slow_bcs | `signoff sim -j 1 signoff/crossings.toml cccii --corner slow_bcs --out build/crossings/cccii.slow_bcs` | 0 | 8 |
+| biasdac | slow_hot | `signoff sim -j 1 signoff/crossings.toml biasdac --corner slow_hot --out build/crossings/biasdac.slow_hot` | 0 | 2 |
+| biasdac | fast_cold | `signoff sim -j 1 signoff/crossings.toml biasdac --corner fast_cold --out build/crossings/biasdac.fast_cold` | 0 | 2 |
+| biasdac | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml biasdac --corner fast_hot_low --out build/crossings/biasdac.fast_hot_low` | 0 | 2 |
+| biasdac | fast_wcs | `signoff sim -j 1 signoff/crossings.toml biasdac --corner fast_wcs --out build/crossings/biasdac.fast_wcs` | 0 | 2 |
 | biasdac | slow_bcs | `signoff sim -j 1 signoff/crossings.toml biasdac --corner slow_bcs --out build/crossings/biasdac.slow_bcs` | 0 | 3 |
-| opamp | slow_hot | `signoff sim -j 1 signoff/crossings.toml opamp --corner slow_hot --out build/crossings/opamp.slow_hot` | 0 | 2 |
+| opamp | slow_hot | `signoff sim -j 1 signoff/crossings.toml opamp --corner slow_hot --out build/crossings/opamp.slow_hot` | 0 | 1 |
 | opamp | fast_cold | `signoff sim -j 1 signoff/crossings.toml opamp --corner fast_cold --out build/crossings/opamp.fast_cold` | 0 | 2 |
-| opamp | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml opamp --corner fast_hot_low --out build/crossings/opamp.fast_hot_low` | 0 | 2 |
+| opamp | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml opamp --corner fast_hot_low --out build/crossings/opamp.fast_hot_low` | 0 | 1 |
 | opamp | fast_wcs | `signoff sim -j 1 signoff/crossings.toml opamp --corner fast_wcs --out build/crossings/opamp.fast_wcs` | 0 | 2 |
-| opamp | slow_bcs | `signoff sim -j 1 signoff/crossings.toml opamp --corner slow_bcs --out build/crossings/opamp.slow_bcs` | 0 | 3 |
-| atbmux | slow_hot | `signoff sim -j 1 signoff/crossings.toml atbmux --corner slow_hot --out build/crossings/atbmux.slow_hot` | 0 | 3 |
-| atbmux | fast_cold | `signoff sim -j 1 signoff/crossings.toml atbmux --corner fast_cold --out build/crossings/atbmux.fast_cold` | 0 | 3 |
-| atbmux | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml atbmux --corner fast_hot_low --out build/crossings/atbmux.fast_hot_low` | 0 | 3 |
-| atbmux | fast_wcs | `signoff sim -j 1 signoff/crossings.toml atbmux --corner fast_wcs --out build/crossings/atbmux.fast_wcs` | 0 | 3 |
-| atbmux | slow_bcs | `signoff sim -j 1 signoff/crossings.toml atbmux --corner slow_bcs --out build/crossings/atbmux.slow_bcs` | 0 | 3 |
+| opamp | slow_bcs | `signoff sim -j 1 signoff/crossings.toml opamp --corner slow_bcs --out build/crossings/opamp.slow_bcs` | 0 | 2 |
+| atbmux | slow_hot | `signoff sim -j 1 signoff/crossings.toml atbmux --corner slow_hot --out build/crossings/atbmux.slow_hot` | 0 | 1 |
+| atbmux | fast_cold | `signoff sim -j 1 signoff/crossings.toml atbmux --corner fast_cold --out build/crossings/atbmux.fast_cold` | 0 | 2 |
+| atbmux | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml atbmux --corner fast_hot_low --out build/crossings/atbmux.fast_hot_low` | 0 | 2 |
+| atbmux | fast_wcs | `signoff sim -j 1 signoff/crossings.toml atbmux --corner fast_wcs --out build/crossings/atbmux.fast_wcs` | 0 | 2 |
+| atbmux | slow_bcs | `signoff sim -j 1 signoff/crossings.toml atbmux --corner slow_bcs --out build/crossings/atbmux.slow_bcs` | 0 | 2 |
 | lvlup | slow_hot | `signoff sim -j 1 signoff/crossings.toml lvlup --corner slow_hot --out build/crossings/lvlup.slow_hot` | 0 | 1 |
-| lvlup | fast_cold | `signoff sim -j 1 signoff/crossings.toml lvlup --corner fast_cold --out build/crossings/lvlup.fast_cold` | 0 | 2 |
-| lvlup | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml lvlup --corner fast_hot_low --out build/crossings/lvlup.fast_hot_low` | 0 | 2 |
+| lvlup | fast_cold | `signoff sim -j 1 signoff/crossings.toml lvlup --corner fast_cold --out build/crossings/lvlup.fast_cold` | 0 | 1 |
+| lvlup | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml lvlup --corner fast_hot_low --out build/crossings/lvlup.fast_hot_low` | 0 | 1 |
 | lvlup | fast_wcs | `signoff sim -j 1 signoff/crossings.toml lvlup --corner fast_wcs --out build/crossings/lvlup.fast_wcs` | 0 | 1 |
 | lvlup | slow_bcs | `signoff sim -j 1 signoff/crossings.toml lvlup --corner slow_bcs --out build/crossings/lvlup.slow_bcs` | 0 | 1 |
-| inshort | slow_hot | `signoff sim -j 1 signoff/crossings.toml inshort --corner slow_hot --out build/crossings/inshort.slow_hot` | 0 | 2 |
-| inshort | fast_cold | `signoff sim -j 1 signoff/crossings.toml inshort --corner fast_cold --out build/crossings/inshort.fast_cold` | 0 | 2 |
-| inshort | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml inshort --corner fast_hot_low --out build/crossings/inshort.fast_hot_low` | 0 | 1 |
+| inshort | slow_hot | `signoff sim -j 1 signoff/crossings.toml inshort --corner slow_hot --out build/crossings/inshort.slow_hot` | 0 | 1 |
+| inshort | fast_cold | `signoff sim -j 1 signoff/crossings.toml inshort --corner fast_cold --out build/crossings/inshort.fast_cold` | 0 | 1 |
+| inshort | fast_hot_low | `signoff sim -j 1 signoff/crossings.toml inshort --corner fast_hot_low --out build/crossings/inshort.fast_hot_low` | 0 | 0 |
 | inshort | fast_wcs | `signoff sim -j 1 signoff/crossings.toml inshort --corner fast_wcs --out build/crossings/inshort.fast_wcs` | 0 | 1 |
 | inshort | slow_bcs | `signoff sim -j 1 signoff/crossings.toml inshort --corner slow_bcs --out build/crossings/inshort.slow_bcs` | 0 | 1 |
 

@@ -22,11 +22,11 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **HBT Vce of 1.58 V at fast_hot.** Before the power-down ties and the pd hold, the tran bench read 1.576 V at fast_hot (ff, 3.6 V, 85 C) against 1.5 V; the x follower's collector sits one mirror Vsg below 3.6 V. An NMOS cascode with its gate on vdd now holds that collector about VDD/2 above x, and the input follower's collector sits one Vbe under the stack top through an HBT cascode, so every HBT stays between 0.4 and 1.2 V in steady state (cccii bench).
 
-**Outputs at the rail for 2 to 3 us after every wake.** Each wake lifts both outputs and summing nodes to within 50 mV of vdd (3.27 V at tt, 3.60 V at fast_hot) before they settle, at every corner. The op-amp's fold sources come up with ibias in about 0.2 us, while its tails wait for vbn, which charges about 40 pF of tail gates from 40 uA, so for about 1 us the fold current has nowhere to go but the outputs. The conveyor adds to it: its 20 um long sink master charges 3 to 4 pF from IB, so the stack top rises to vdd before the emitter sink turns on. Capacitors from pd to ib and from pdb to the sink master brought the conveyor up in 0.3 us, but the outputs still rose on the op-amp alone. Feeding the cascode bias vcp from vbn, so that the fold current waits for the tails, settled at tt and slow_cold into a state with a summing node at vdd. Neither change is in the cell. The wake row is met with the excursion, and the HBTs stay under the Vce row through it (tran bench). Not fixed.
+**Outputs at the rail for 2 to 3 us after every wake.** Each wake lifts both outputs and summing nodes to within 50 mV of vdd (3.27 V at tt, 3.60 V at fast_hot) before they settle, at every corner. The op-amp's fold sources come up with ibias in about 0.2 us, while its tails wait for vbn, which charges about 40 pF of tail gates from 40 uA, so for about 1 us the fold current has nowhere to go but the outputs. The conveyor adds to it: its 20 um long sink master charges 3 to 4 pF from IB, so the stack top rises to vdd before the emitter sink turns on. Capacitors from pd to ib and from pdb to the sink master brought the conveyor up in 0.3 us, but the outputs still rose on the op-amp alone. Feeding the cascode bias vcp from vbn, so that the fold current waits for the tails, settled at tt and slow_cold into a state with a summing node at vdd. A 320 kOhm rhigh in front of the fold sources' gates, with or without those capacitors, slowed the fold current but let the summing nodes overshoot to 3.72 V at tt, while the outputs still reached 2.97 V, and the servo's integrator moved 0.2 V (tran bench on the extracted core, tt and fast_hot). None of these changes is in the cell. The wake row is met with the excursion, and the HBTs stay under the Vce row through it (tran bench). Not fixed.
 
-**Servo integrator pulled 0.4 V at the first wake.** With the integrator held through the supply ramp, the tran bench read vod = -73 mV 10 us after the first wake at tt. During the excursion above, the servo's output pair has its gates near vdd, its tail node follows them up, and the pair conducts backwards from the mirror into the integrator until it sits one Vgs below the outputs (2.05 V at tt). A held state is therefore lost at every wake, so the integrator is now preset to the balance point (the input, through a transmission gate) in power-down and for about 4 us after it, from an rhigh and cap_cmim delay on the servo's own pd. tt then reads -2.4 mV and slow_cold -1.5 mV. fast_hot reads -10 mV: the servo's tail node, left high by the excursion, comes back at the 10 nA tail current over tens of microseconds after the preset lets go, and the integrator drifts about 15 mV meanwhile. The plain operating point there reads -1.0 mV, so the drift is the excursion's. Not fixed; the vod_dc_wake row is pending at fast_hot.
+**Servo integrator pulled 0.4 V at every wake.** With the integrator held through the supply ramp, the tran bench read vod = -73 mV 10 us after the first wake at tt. During the excursion above, the servo's output pair has its gates near vdd, its tail node follows them up, and the pair conducts backwards from the mirror into the integrator until it sits one Vgs below the outputs (2.05 V at tt). A held state is therefore lost at every wake. The integrator is now preset to the balance point (the input, through a transmission gate) in power-down, which covers the supply ramp, and the servo then nulls the offset again over some hundred microseconds. Holding the preset for about 4 us past each wake (an rhigh and cap_cmim delay on the servo's own pd) kept vod at -2.9, -1.6 and -9.1 mV (tt, slow_cold, fast_hot) 10 us after the first wake, but its release fell inside the wake window: the tone on db moved the gain by 1.4 dB until the preset let go, so the wake bench read 7.41 us at slow_cold against 5 us. Tying vcm to inp as well removed the gain step but left a 3 to 4.6 degree phase step at the release, with the same 7.41 us. Presetting to the mean of inp and inn through 0.5/10 um switches was too weak against the excursion (-43 mV at fast_hot). With the preset in power-down only, the wake bench reads 3.29 us at slow_cold and 3.58 us at tt, and vod reads -74 mV at tt and -89 mV at fast_hot 10 us after the first wake. The vod_dc_wake row is pending; the cure is the excursion itself.
 
-**Servo tails held at vss through the preset: worse.** To bring the output pair's tail back at once, both servo tails were pulled to vss while the preset held after a wake (two series switches each, gated by the preset and pdb). When the preset let go the two pairs did not come back equally, and vod read +67 mV at tt and +86 mV at fast_hot 10 us after the wake. Not kept.
+**Servo tails held at vss through the preset: worse.** To bring the output pair's tail back at once, both servo tails were pulled to vss while the 4 us preset held after a wake (two series switches each, gated by the preset and pdb). When the preset let go the two pairs did not come back equally, and vod read +67 mV at tt and +86 mV at fast_hot 10 us after the wake. Not kept.
 
 **Preset through the servo's own vcm was too slow.** The first preset switch tied the integrator to vcm, the servo's copy of the input common mode; vcm reaches the 10 pF integrator only through 0.5 MOhm, so the preset took about 5 us. The switch now goes to inp.
 
