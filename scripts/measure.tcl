@@ -80,14 +80,15 @@ proc measure::wrap {degrees} {
     expr {$degrees - 360.0 * round($degrees / 360.0)}
 }
 
-# phase of column b against column a over the last whole cycles before t_end
-proc measure::phase {rows column_a column_b freq cycles t_end} {
+# phase of column b against column a over the last whole cycles before t_end, each
+# column read by the named measurement (iq or tone_fit)
+proc measure::phase {rows column_a column_b freq cycles t_end {reader iq}} {
     set t1 [expr {$t_end - $cycles / double($freq)}]
     if {$t1 < [lindex $rows 0 0]} {
         fail "the waveform is shorter than $cycles cycles"
     }
-    set a [lindex [iq $rows $column_a $freq $t1 $t_end] 1]
-    set b [lindex [iq $rows $column_b $freq $t1 $t_end] 1]
+    set a [lindex [$reader $rows $column_a $freq $t1 $t_end] 1]
+    set b [lindex [$reader $rows $column_b $freq $t1 $t_end] 1]
     wrap [expr {$b - $a}]
 }
 
@@ -149,16 +150,9 @@ proc measure::tone_fit {rows column freq t1 t2} {
     list [expr {hypot($a, $b)}] [expr {atan2($b, $a) * 180.0 / acos(-1.0)}]
 }
 
-# phase of column b against column a over the last whole cycles before t_end, with each
-# column's offset and drift fitted out
+# phase of column b against column a with each column's offset and drift fitted out
 proc measure::phase_fit {rows column_a column_b freq cycles t_end} {
-    set t1 [expr {$t_end - $cycles / double($freq)}]
-    if {$t1 < [lindex $rows 0 0]} {
-        fail "the waveform is shorter than $cycles cycles"
-    }
-    set a [lindex [tone_fit $rows $column_a $freq $t1 $t_end] 1]
-    set b [lindex [tone_fit $rows $column_b $freq $t1 $t_end] 1]
-    wrap [expr {$b - $a}]
+    phase $rows $column_a $column_b $freq $cycles $t_end tone_fit
 }
 
 # time from t_release until every later whole cycle stays within dB_limit and
