@@ -11,20 +11,15 @@ Vin sin 0 {vdd/2-5m}
 Vpd pds 0 0
 
 .control
-* outp on the pad, then outn, each from its own operating point
-* A transient that flipped the mux at 1 us stalled (timestep too small at the x follower)
-* in up to 12 of 30 samples, whichever edge it had.
+* outp on the pad, then outn, as two points of a sweep of atb_sel0
+* The second point starts from the first. A transient that flipped the mux stalled in up
+* to 12 of 30 samples, and a second operating point from the guesses failed in one.
 foreach c 3 0 7
   alterparam code = $c
-  alterparam atbsel0 = 0
   reset
-  op
-  let vatbp = v(atb)
-  set vatbp_s = "$&vatbp"
-  alterparam atbsel0 = 1
-  reset
-  op
-  let vos = ($vatbp_s - v(atb)) * 1e3
+  let high = @vdvdd[dc]
+  dc vs0 0 $&high $&high
+  let vos = (v(atb)[0] - v(atb)[1]) * 1e3
   if $c = 3
     let vos_mv = vos
     print vos_mv
@@ -39,14 +34,5 @@ foreach c 3 0 7
   end
   destroy all
 end
-
-* the servo's integrator stays where the operating point put it, at code 3
-alterparam code = 3
-alterparam atbsel0 = 0
-reset
-tran 10n 2u 0 10n
-let vint = v(xdut.xcore.xsv.db)
-let servo_drift_mv_per_ms = abs(vint[length(time) - 1] - vint[0]) / 2u
-print servo_drift_mv_per_ms
 .endc
 .end

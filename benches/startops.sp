@@ -44,7 +44,7 @@ while k < $ncase
   * f0 at code 3 against the plain start; no -90 degree point counts as bad
   setplot const
   let f90 = -1
-  ac dec 100 100k 100meg
+  ac dec 100 500k 10meg
   let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
   let ph = 180 / pi * cph(h)
   meas ac f90 when ph = -90

@@ -29,27 +29,44 @@ This is the second release: every block is hand-written SPICE on the kit's devic
 
 ## Results
 
-The figures below come from one `signoff run signoff/palm_phase.toml` of the netlists in this commit (the run that CI makes), simulated from the schematics with estimated wire loads; none is from an extracted layout. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives and HBT) and fast_hot (ff, 3.6 V, 85 C, bcs).
+The figures below come from the CI run of this commit (`.ci/run`, which calls `make test`, so `signoff run signoff/palm_phase.toml` and the three drawn cells' configurations). Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (Magic, capacitance only) and the schematics of the other blocks, with estimated wire loads between the blocks; the table says "extracted core" for these. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives and HBT) and fast_hot (ff, 3.6 V, 85 C, bcs).
 
-| row | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| f0 ratio at code 3 | 0.80 to 1.05 | 0.915 | 0.912 | 0.899 |
-| f0 ratio, each of the eight codes | 0.80 to 1.05 | 0.903 to 0.924 | | |
-| magnitude error, f0/20 to 3*f0 | at most 1 dB | 0.38 dB | 0.64 dB | 0.24 dB |
-| THD, top code, 10 mV peak at f0 | at most 1.5% | 0.090% | 0.075% | 0.53% |
-| wake-up to 0.5 dB and 3 degrees | at most 5 us | | 4.13 us | |
-| power-down current | at most 0.3 uA | | | 0.029 uA |
-| offset, mean and 3 sigma of 30 samples, codes 3, 0 and 7 | within 15 mV | -3.4 to +2.7 mV | | |
-| supply current, top code | at most 2.5 mA | 1.48 mA | | |
-| largest HBT Vce, ramp, power-down and signal | at most 1.5 V | 1.27 V | 1.02 V | not measured (pending) |
-| phase at 2*IB/(2*pi*VT*C) after a supply ramp | -102.6 to -87.3 deg | -91.3 deg | -96.3 deg | not measured (pending) |
-| differential loop margin, codes 0 and 7 | at least 55 deg | 80.0 deg | 79.3 deg | 81.6 deg |
-| common-mode loop margin | at least 45 deg | 83.6 deg | 79.1 deg | 87.3 deg |
-| servo loop margin | at least 45 deg | 87.4 deg | 87.8 deg | 87.0 deg |
-| bias-monitor error (stretch) | at most 3% | 0.027% | 0.009% | 0.12% |
-| f0 over temperature, PTAT reference (stretch) | at most 5% | 7.4 to 9.9% (-20 to 85 C) | | |
+| row | limit | tt | slow_cold | fast_hot | from |
+|---|---|---|---|---|---|
+| f0 ratio at code 3 | 0.80 to 1.05 | F0TT | F0SC | F0FH | extracted core |
+| f0 ratio, each of the eight codes | 0.80 to 1.05 | TUNE | | | extracted core |
+| magnitude error, f0/20 to 3*f0, code 3 | at most 1 dB | MAGTT | MAGSC | MAGFH | extracted core |
+| magnitude error, codes 0 and 7 (project rows) | at most 1 dB | MAG07TT | MAG07SC | MAG07FH | extracted core |
+| magnitude error, code 3, 30 mismatch samples (project row) | at most 1 dB | | MAGMM | | extracted core |
+| THD, top code, 10 mV peak at f0 | at most 1.5% | THDTT | THDSC | THDFH | extracted core |
+| wake-up to 0.5 dB and 3 degrees | at most 5 us | | WAKE | | extracted core |
+| power-down current | at most 0.3 uA | | | IPD | extracted core |
+| offset, mean and 3 sigma of 30 samples, codes 3, 0 and 7 | within 15 mV | VOS | | | extracted core |
+| supply current, top code | at most 2.5 mA | IDD | | | extracted core |
+| largest HBT Vce, ramp, power-down and signal | at most 1.5 V | VCETT | VCESC | VCEFH | extracted core |
+| HBT Vce in steady state (project rows) | 0.4 to 1.2 V | VCESTT | VCESSC | VCESFH | extracted core |
+| phase at 2*IB/(2*pi*VT*C) after a supply ramp | -102.6 to -87.3 deg | PHTT | PHSC | PHFH | extracted core |
+| differential loop margin, codes 0 and 7 | at least 55 deg | PMDTT | PMDSC | PMDFH | extracted core |
+| common-mode loop margin | at least 45 deg | PMCTT | PMCSC | PMCFH | extracted core |
+| servo loop margin | at least 45 deg | PMSTT | PMSSC | PMSFH | extracted core |
+| bad starts: forced summing nodes and a supply ramp | 0 | STTT | STSC | STFH | extracted core |
+| bad starts: guessed summing nodes, 30 samples (project row) | 0 | STOPS | | | extracted core |
+| DC of vod 10 us after the first wake (project row) | within 5 mV | VODTT | VODSC | VODFH | extracted core; unmet, pending |
+| bias-monitor error (stretch) | at most 3% | IBMTT | IBMSC | IBMFH | extracted core |
+| f0 over temperature, PTAT reference (stretch) | at most 5% | F0TEMP | | | extracted core; unmet, pending |
+| f0 ratio, 3 sigma of 30 samples (stretch) | 0.80 to 1.05 | F0MM | | | extracted core |
 
-`make errterms` at tt puts the conveyor's own figures (alpha 0.982, beta 0.999, R'x/Rx 1.028, Rp 462 MOhm, Cp 2.3 fF) through Eq. (10), (13) and (15) of the reference paper: they predict an f0 ratio of 0.955 and a high-frequency gain of 1.0005, against 0.915 and 1.045 (at 3*f0) for the whole cell, where the amplifier's phase lag and the z-mirror pole add to the paper's terms.
+The drawn cells alone, each in its own configuration of kind analog, from the same CI run:
+
+| cell | size | wiring | row | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| cpair (signoff/cpair.toml) | 139 x 95 um | CPWIRE | each half 4.45 to 5.55 pF, match within 0.1% | CPTT | CPSC | CPFH |
+| cccii_pair (signoff/cccii_pair.toml) | 132 x 51 um | CCWIRE | f0 factor of each half 0.90 to 1.0 | CCTT | CCSC | CCFH |
+| opamp (signoff/opamp.toml) | 142 x 171 um | OPWIRE | GBW at least 250 MHz | OPTT | OPSC | OPFH |
+
+`make errterms` at tt puts the conveyor's own figures through Eq. (10), (13) and (15) of the reference paper and shares out the f0 deficit: ERRTERMS
+
+The crossing corners (`make crossings`, doc/crossings.md) and the start-up sweep over every corner (`make startup-sweep`, doc/startup_sweep.md) are recorded outside CI.
 
 ## Ports
 
