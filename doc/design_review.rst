@@ -191,8 +191,10 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
    * - D5
      - The f0 ratio read 0.899 to 0.915 against 0.955 from the conveyor's own terms.
      - minor
-     - ``make errterms`` puts each term beside the whole cell (README, Results). No sizing
-       change was made for f0: the layout froze the conveyor and op-amp first.
+     - ``make errterms`` shares out the deficit at tt: alpha 1.75%, R'x over Rx 2.76%, the
+       paper's gain terms 0.07%, and the rest of the cell (op-amp lag, z-mirror pole,
+       wiring) 4.82%, for an f0 ratio of 0.909. No sizing change was made for f0: the
+       repairs of D1 and D4 and the layout fixed the conveyor and the op-amp first.
      - ``make errterms``; row ``f0_ratio``; stretch row ``f0_temp``.
    * - D6
      - benches/fixture.inc set .nodeset on three nets that did not exist.
@@ -207,4 +209,4 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - minor
      - Operating points start from the fitted guesses and solve by Newton; the crossing
        corners and the full start-up sweep are make targets with recorded results.
-     - README: CI time of the last run.
+     - README: the last CI run took 24 minutes on 8 cores.

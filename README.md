@@ -29,42 +29,42 @@ This is the second release: every block is hand-written SPICE on the kit's devic
 
 ## Results
 
-The figures below come from the CI run of this commit (`.ci/run`, which calls `make test`, so `signoff run signoff/palm_phase.toml` and the three drawn cells' configurations). Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (Magic, capacitance only) and the schematics of the other blocks, with estimated wire loads between the blocks; the table says "extracted core" for these. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives and HBT) and fast_hot (ff, 3.6 V, 85 C, bcs).
+The figures below come from one CI run (`.ci/run` on a clean clone, which calls `make test`, so `signoff run` on signoff/palm_phase.toml and on the three drawn cells' configurations) of the netlists and benches in this commit. Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (Magic, capacitance only) and the schematics of the other blocks, with estimated wire loads between the blocks; the table says "extracted core" for these. signoff's own table calls them "met on the schematic", because palm_phase itself is not drawn. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives and HBT) and fast_hot (ff, 3.6 V, 85 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
-| f0 ratio at code 3 | 0.80 to 1.05 | F0TT | F0SC | F0FH | extracted core |
-| f0 ratio, each of the eight codes | 0.80 to 1.05 | TUNE | | | extracted core |
-| magnitude error, f0/20 to 3*f0, code 3 | at most 1 dB | MAGTT | MAGSC | MAGFH | extracted core |
-| magnitude error, codes 0 and 7 (project rows) | at most 1 dB | MAG07TT | MAG07SC | MAG07FH | extracted core |
-| magnitude error, code 3, 30 mismatch samples (project row) | at most 1 dB | | MAGMM | | extracted core |
-| THD, top code, 10 mV peak at f0 | at most 1.5% | THDTT | THDSC | THDFH | extracted core |
-| wake-up to 0.5 dB and 3 degrees | at most 5 us | | WAKE | | extracted core |
-| power-down current | at most 0.3 uA | | | IPD | extracted core |
-| offset, mean and 3 sigma of 30 samples, codes 3, 0 and 7 | within 15 mV | VOS | | | extracted core |
-| supply current, top code | at most 2.5 mA | IDD | | | extracted core |
-| largest HBT Vce, ramp, power-down and signal | at most 1.5 V | VCETT | VCESC | VCEFH | extracted core |
-| HBT Vce in steady state (project rows) | 0.4 to 1.2 V | VCESTT | VCESSC | VCESFH | extracted core |
-| phase at 2*IB/(2*pi*VT*C) after a supply ramp | -102.6 to -87.3 deg | PHTT | PHSC | PHFH | extracted core |
-| differential loop margin, codes 0 and 7 | at least 55 deg | PMDTT | PMDSC | PMDFH | extracted core |
-| common-mode loop margin | at least 45 deg | PMCTT | PMCSC | PMCFH | extracted core |
-| servo loop margin | at least 45 deg | PMSTT | PMSSC | PMSFH | extracted core |
-| bad starts: forced summing nodes and a supply ramp | 0 | STTT | STSC | STFH | extracted core |
-| bad starts: guessed summing nodes, 30 samples (project row) | 0 | STOPS | | | extracted core |
-| DC of vod 10 us after the first wake (project row) | within 5 mV | VODTT | VODSC | VODFH | extracted core; unmet, pending |
-| bias-monitor error (stretch) | at most 3% | IBMTT | IBMSC | IBMFH | extracted core |
-| f0 over temperature, PTAT reference (stretch) | at most 5% | F0TEMP | | | extracted core; unmet, pending |
-| f0 ratio, 3 sigma of 30 samples (stretch) | 0.80 to 1.05 | F0MM | | | extracted core |
+| f0 ratio at code 3 | 0.80 to 1.05 | 0.909 | 0.916 | 0.897 | extracted core |
+| f0 ratio, each of the eight codes | 0.80 to 1.05 | 0.897 to 0.918 | | | extracted core |
+| magnitude error, f0/20 to 3*f0, code 3 | at most 1 dB | 0.55 dB | 0.58 dB | 0.48 dB | extracted core |
+| magnitude error, codes 0 / 7 (project rows) | at most 1 dB | 0.46 / 0.65 dB | 0.48 / 0.68 dB | 0.39 / 0.58 dB | extracted core |
+| magnitude error, code 3, 30 mismatch samples (project row) | at most 1 dB | | 0.55 to 0.61 dB | | extracted core |
+| THD, top code, 10 mV peak at f0 | at most 1.5% | 0.24% | 0.26% | 0.37% | extracted core |
+| wake-up to 0.5 dB and 3 degrees | at most 5 us | | 3.29 us | | extracted core |
+| power-down current | at most 0.3 uA | | | 0.033 uA | extracted core |
+| offset, mean and 3 sigma of 30 samples, codes 3, 0 and 7 | within 15 mV | -4.14 to +3.45 mV at each code | | | extracted core |
+| supply current, top code | at most 2.5 mA | 1.84 mA | | | extracted core |
+| largest HBT Vce, ramp, power-down and signal | at most 1.5 V | 1.29 V | 1.24 V | 1.36 V | extracted core |
+| HBT Vce in steady state (project rows) | 0.4 to 1.2 V | 0.61 to 0.71 V | 0.41 to 0.77 V | 0.55 to 0.92 V | extracted core |
+| phase at 2*IB/(2*pi*VT*C) after a supply ramp | -102.6 to -87.3 deg | -96.3 deg | -95.9 deg | -96.8 deg | extracted core |
+| differential loop margin, codes 0 and 7 | at least 55 deg | 74.1 deg | 73.3 deg | 75.5 deg | extracted core |
+| common-mode loop margin | at least 45 deg | 74.8 deg | 65.1 deg | 82.9 deg | extracted core |
+| servo loop margin | at least 45 deg | 88.2 deg | 88.4 deg | 87.9 deg | extracted core |
+| bad starts: a plain start, each summing node forced low and high, a supply ramp | 0 | 0 of 6 | 0 of 6 | 0 of 6 | extracted core |
+| bad starts: each summing node guessed low and high, 30 samples (project row) | 0 | 0 of 150 | | | extracted core |
+| DC of vod 10 us after the first wake (project row) | within 5 mV | -73.9 mV | -61.5 mV | -89.3 mV | extracted core; unmet, pending |
+| bias-monitor error (stretch) | at most 3% | 0.063% | 0.033% | 0.24% | extracted core |
+| f0 over temperature, PTAT reference (stretch) | at most 5% | 8.1% (-20 C), 9.1% (27 C), not measured at 85 C | | | extracted core; unmet, pending |
+| f0 ratio, 3 sigma of 30 samples (stretch) | 0.80 to 1.05 | 0.870 to 0.956 | | | extracted core |
 
 The drawn cells alone, each in its own configuration of kind analog, from the same CI run:
 
 | cell | size | wiring | row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| cpair (signoff/cpair.toml) | 139 x 95 um | CPWIRE | each half 4.45 to 5.55 pF, match within 0.1% | CPTT | CPSC | CPFH |
-| cccii_pair (signoff/cccii_pair.toml) | 132 x 51 um | CCWIRE | f0 factor of each half 0.90 to 1.0 | CCTT | CCSC | CCFH |
-| opamp (signoff/opamp.toml) | 142 x 171 um | OPWIRE | GBW at least 250 MHz | OPTT | OPSC | OPFH |
+| cpair (signoff/cpair.toml) | 139 x 95 um | 187 fF | each half 4.45 to 5.55 pF, match within 0.1% | 5.007 pF, 0.0% | 5.504 pF, 0.0% | 4.510 pF, 0.0% |
+| cccii_pair (signoff/cccii_pair.toml) | 132 x 51 um | 471 fF | f0 factor of each half 0.90 to 1.0 | 0.955 | 0.958 | 0.947 |
+| opamp (signoff/opamp.toml) | 142 x 171 um | 2324 fF | GBW at least 250 MHz | 285 MHz | 304 MHz | 261 MHz |
 
-`make errterms` at tt puts the conveyor's own figures through Eq. (10), (13) and (15) of the reference paper and shares out the f0 deficit: ERRTERMS
+`make errterms` at tt puts the conveyor's own figures (alpha 0.982, beta 0.999, R'x/Rx 1.028, Rp 462 MOhm, Cp 2.3 fF, from the conveyor bench on the schematic conveyor) through Eq. (10), (13) and (15) of the reference paper and shares out the f0 deficit. alpha takes 1.75% of the ideal f0, R'x over Rx 2.76% and the paper's gain terms 0.07%, which predicts an f0 ratio of 0.955. The whole cell reads 0.909 in the same run, so the rest of the cell (the op-amp's phase lag, the z-mirror pole and the wiring) takes another 4.82%. The high-frequency gain reads 1.066 at 3*f0 against 1.0005 from the paper's terms.
 
 The crossing corners (`make crossings`, doc/crossings.md) and the start-up sweep over every corner (`make startup-sweep`, doc/startup_sweep.md) are recorded outside CI.
 
@@ -111,6 +111,8 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcltest,
 | `make errterms` | the conveyor's alpha, beta, R'x, Rp and Cp put through Eq. (10), (13) and (15) of the reference paper, beside the whole cell's AC, and each term's share of the f0 deficit (C=CORNER, default tt) |
 | `make crossings` | each block's bench at five crossing corners, outside CI; writes doc/crossings.md |
 | `make startup-sweep` | the start-op bench over 30 mismatch samples at every corner, outside CI; writes doc/startup_sweep.md |
+
+CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool (ngspice, signoff, KLayout with its Python module, Magic and Netgen), and runs `make test`. The last whole CI run on a clean clone took 24 minutes (1434 s) of wall time on 8 cores and 158 CPU-minutes, most of it in the whole cell's `signoff run`; the mismatch samples of the offset, start-op and magnitude rows take about half of it. The crossing corners and the start-up sweep over every corner are make targets outside CI because of their run time.
 
 ## Layout of the repository
 

@@ -12,7 +12,7 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Power-down glitched low while dvdd ramped.** In the tran bench at slow_cold the run stopped at 7.8 us with the input follower in trouble. pd was meant to stay high until 10 us, but when ok rose the forced pd shifter let go of its safe state only then, and for those few ns pd = pdin or okb was low, so the core began to wake with dvdd at 0.88 V. Leaving the pd shifter unforced removed the glitch but let its latch power up at mid-rail, where its output stages drew 70 uA before dvdd arrived. dvddok now keeps pd up for about 150 ns after okb falls (an rhigh and a cap_cmim delay, ORed with okb), so the shifters settle first. The tran bench then runs at all three corners.
 
-**Offset bench without an operating point in two samples.** With the inputs shorted, two of 30 mismatch samples found no operating point at a relative tolerance of 1e-3. The bench now reads outp and outn in one transient (the mux flips at 1 us), so each code needs one operating point instead of four, and runs at 2e-3. A sample solved both ways read the same offset to 1 uV. With the power-down ties below, all 30 samples solve.
+**Offset bench without an operating point in two samples.** With the inputs shorted, two of 30 mismatch samples found no operating point at a relative tolerance of 1e-3. The bench now reads outp and outn in one transient (the mux flips at 1 us), so each code needs one operating point instead of four, and runs at 2e-3. A sample solved both ways read the same offset to 1 uV. With the power-down ties below, all 30 samples solve. On the extracted core the mux flip at 1 us then stalled (timestep too small at the x follower) in two of 30 samples, and in twelve with a 5 ns edge; a second operating point with the mux flipped failed in one sample. The bench now sweeps the atb_sel0 source over its two levels, so the second reading starts from the first, and the servo's drift after its operating point has a bench of its own (servodrift).
 
 **A second DC state with one summing node low.** In one or two of 30 mismatch samples of the f0 bench, depending on the netlist, the operating point put one summing node at 0.12 V and the other at 1.13 V, with the outputs at the input common mode. Below vcn the spare pair takes the F tail and the amplifier stops seeing the summing nodes, so any pair of summing-node voltages below vcn that the z sinks can hold is a DC solution. The cell's response there is wrong (gain 4 at 1 MHz). A wake from power-down at tt moved the summing nodes of one such sample back up towards the input, so the state is not reached from the power-down holds in that run; the operating point of the f0 bench still finds it. A clamp from y to z with its gate on y held the nodes only at 0.72 V, below vcn, and did not help. The spare pair's gate (now vsp) is taken from a level chain on the S tail, about 0.45 V under the input common mode at every corner, and a lift from vdd, off in normal operation, raises a summing node that falls under vref, about 0.25 V under the input common mode. The start-op bench then finds the normal state from each summing node guessed low and high over 30 samples.
 
@@ -24,7 +24,7 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Outputs at the rail for 2 to 3 us after every wake.** Each wake lifts both outputs and summing nodes to within 50 mV of vdd (3.27 V at tt, 3.60 V at fast_hot) before they settle, at every corner. The op-amp's fold sources come up with ibias in about 0.2 us, while its tails wait for vbn, which charges about 40 pF of tail gates from 40 uA, so for about 1 us the fold current has nowhere to go but the outputs. The conveyor adds to it: its 20 um long sink master charges 3 to 4 pF from IB, so the stack top rises to vdd before the emitter sink turns on. Capacitors from pd to ib and from pdb to the sink master brought the conveyor up in 0.3 us, but the outputs still rose on the op-amp alone. Feeding the cascode bias vcp from vbn, so that the fold current waits for the tails, settled at tt and slow_cold into a state with a summing node at vdd. A 320 kOhm rhigh in front of the fold sources' gates, with or without those capacitors, slowed the fold current but let the summing nodes overshoot to 3.72 V at tt, while the outputs still reached 2.97 V, and the servo's integrator moved 0.2 V (tran bench on the extracted core, tt and fast_hot). None of these changes is in the cell. The wake row is met with the excursion, and the HBTs stay under the Vce row through it (tran bench). Not fixed.
 
-**Servo integrator pulled 0.4 V at every wake.** With the integrator held through the supply ramp, the tran bench read vod = -73 mV 10 us after the first wake at tt. During the excursion above, the servo's output pair has its gates near vdd, its tail node follows them up, and the pair conducts backwards from the mirror into the integrator until it sits one Vgs below the outputs (2.05 V at tt). A held state is therefore lost at every wake. The integrator is now preset to the balance point (the input, through a transmission gate) in power-down, which covers the supply ramp, and the servo then nulls the offset again over some hundred microseconds. Holding the preset for about 4 us past each wake (an rhigh and cap_cmim delay on the servo's own pd) kept vod at -2.9, -1.6 and -9.1 mV (tt, slow_cold, fast_hot) 10 us after the first wake, but its release fell inside the wake window: the tone on db moved the gain by 1.4 dB until the preset let go, so the wake bench read 7.41 us at slow_cold against 5 us. Tying vcm to inp as well removed the gain step but left a 3 to 4.6 degree phase step at the release, with the same 7.41 us. Presetting to the mean of inp and inn through 0.5/10 um switches was too weak against the excursion (-43 mV at fast_hot). With the preset in power-down only, the wake bench reads 3.29 us at slow_cold and 3.58 us at tt, and vod reads -74 mV at tt and -89 mV at fast_hot 10 us after the first wake. The vod_dc_wake row is pending; the cure is the excursion itself.
+**Servo integrator pulled 0.4 V at every wake.** With the integrator held through the supply ramp, the tran bench read vod = -73 mV 10 us after the first wake at tt. During the excursion above, the servo's output pair has its gates near vdd, its tail node follows them up, and the pair conducts backwards from the mirror into the integrator until it sits one Vgs below the outputs (2.05 V at tt). A held state is therefore lost at every wake. The integrator is now preset to the balance point (the input, through a transmission gate) in power-down, which covers the supply ramp, and the servo then nulls the offset again over some hundred microseconds. Holding the preset for about 4 us past each wake (an rhigh and cap_cmim delay on the servo's own pd) kept vod at -2.9, -1.6 and -9.1 mV (tt, slow_cold, fast_hot) 10 us after the first wake, but its release fell inside the wake window: the tone on db moved the gain by 1.4 dB until the preset let go, so the wake bench read 7.41 us at slow_cold against 5 us. Tying vcm to inp as well removed the gain step but left a 3 to 4.6 degree phase step at the release, with the same 7.41 us. Presetting to the mean of inp and inn through 0.5/10 um switches was too weak against the excursion (-43 mV at fast_hot). With the preset in power-down only, the wake bench reads 3.29 us at slow_cold and 3.58 us at tt, and vod reads -73.9, -61.5 and -89.3 mV (tt, slow_cold, fast_hot) 10 us after the first wake. The vod_dc_wake row is pending; the cure is the excursion itself.
 
 **Servo tails held at vss through the preset: worse.** To bring the output pair's tail back at once, both servo tails were pulled to vss while the 4 us preset held after a wake (two series switches each, gated by the preset and pdb). When the preset let go the two pairs did not come back equally, and vod read +67 mV at tt and +86 mV at fast_hot 10 us after the wake. Not kept.
 
@@ -39,7 +39,7 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Transient stalled where the pd hold released.** With self-heating off and a 1 MOhm, 0.22 pF hold delay in dvddok, the fast_hot tran run stalled at 7.29 us, as the held copy of okb fell, again naming the input follower. Grounding the HBT thermal node through the 5-terminal device did not help; a 100 kOhm, 2.2 pF delay of the same length got past that edge, and is in the cell. The same run later stalled at other edges (above).
 
-**f0 stretch row over temperature missed.** f0temp prints 7.4 to 9.9% against the 27 C ideal. Most of it is the untrimmed f0 ratio of 0.915, which the same figure includes; the spread over -20 to 85 C is 2.5 points.
+**f0 stretch row over temperature missed.** f0temp prints 7.4 to 9.9% against the 27 C ideal. Most of it is the untrimmed f0 ratio of 0.915, which the same figure includes; the spread over -20 to 85 C is 2.5 points. On the extracted core the run at 85 C finds no operating point (gmin and source stepping and the transient start all fail), because the starting guesses follow the corners' supplies and have no term for temperature at 3.3 V; -20 and 27 C read 8.1 and 9.1%.
 
 ## Conveyor (cccii)
 
