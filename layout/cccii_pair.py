@@ -183,6 +183,13 @@ def stack(cell, x, y, cuts, across=False):
             metal(cell, layer, x - short_side, y - long_side, x + short_side, y + long_side)
 
 
+def riser(cell, spot, track_y):
+    """Via stack at spot, then Metal3 up or down to a track."""
+    stack(cell, *spot, ["Via1", "Via2"])
+    vline(cell, "Metal3", spot[0], spot[1], track_y)
+    via(cell, "Via2", spot[0], track_y)
+
+
 def extend(cell, mos, index, y):
     """Carry a source or drain strip on in Metal1 from the active's edge to y."""
     x = mos.strips[index]
@@ -530,9 +537,7 @@ def draw_half(layout, half, npn):
     extend(half, d["XMsin"], 0, middle_tie + 0.5)
     extend(half, d["XMsout"], 1, middle_tie + 0.5)
     pd_high = (snap((d["XMsin"].strips[1] + d["XMsout"].strips[0]) / 2), snap((sin_bar[1] + sin_bar[3]) / 2))
-    stack(half, *pd_high, ["Via1", "Via2"])
-    vline(half, "Metal3", pd_high[0], pd_high[1], track["pd"])
-    via(half, "Via2", pd_high[0], track["pd"])
+    riser(half, pd_high, track["pd"])
 
     # wire the PMOS bias switches
     off_bar = gate_bar(half, d["XMoff1"], "bottom", poly_to=d["XMoff3"].gates[0][1])
@@ -545,9 +550,7 @@ def draw_half(layout, half, npn):
         via(half, "Via1", d[name].strips[1], track[net])
     hline(half, "Metal2", d["XMpc2"].strips[0], d["XMoff3"].strips[1], track["casp"])
     pdb_high = (snap((d["XMoff2"].strips[0] + d["XMoff2"].strips[1]) / 2), snap((off_bar[1] + off_bar[3]) / 2))
-    stack(half, *pdb_high, ["Via1", "Via2"])
-    vline(half, "Metal3", pdb_high[0], pdb_high[1], track["pdb"])
-    via(half, "Via2", pdb_high[0], track["pdb"])
+    riser(half, pdb_high, track["pdb"])
 
     # take casp down to XMpcn
     vline(half, "Metal3", d["XMpcn"].strips[1], casp_y, track["casp"])
@@ -578,18 +581,14 @@ def draw_half(layout, half, npn):
     extend(half, d["XMto"], 1, middle_tie + 0.5)
     for bar, net in [(s_bar, "ib"), (to_bar, "tr")]:
         spot = (snap((bar[0] + bar[2]) / 2), snap((bar[1] + bar[3]) / 2))
-        stack(half, *spot, ["Via1", "Via2"])
-        vline(half, "Metal3", spot[0], spot[1], track[net])
-        via(half, "Via2", spot[0], track[net])
+        riser(half, spot, track[net])
 
     # wire the tr diode
     td_bar = gate_bar(half, d["XMtd"], "bottom")
     tie_gate(half, d["XMtd"], td_bar, 1)
     extend(half, d["XMtd"], 0, middle_tie + 0.5)
     td_spot = (snap((td_bar[0] + td_bar[2]) / 2), snap((td_bar[1] + td_bar[3]) / 2))
-    stack(half, *td_spot, ["Via1", "Via2"])
-    vline(half, "Metal3", td_spot[0], td_spot[1], track["tr"])
-    via(half, "Via2", td_spot[0], track["tr"])
+    riser(half, td_spot, track["tr"])
 
     # join the XMty gates
     ty_bar = gate_bar(half, d["XMty1"], "top", poly_to=d["XMty3"].gates[0][1])
@@ -600,9 +599,7 @@ def draw_half(layout, half, npn):
     # lift the bar's via off the y wire below it
     ty_spot = (snap((d["XMty2"].strips[0] + d["XMty2"].strips[1]) / 2), snap(ty_bar[3] + 0.1))
     metal(half, "Metal1", ty_spot[0] - PAD, ty_bar[1], ty_spot[0] + PAD, ty_spot[1] + PAD)
-    stack(half, *ty_spot, ["Via1", "Via2"])
-    vline(half, "Metal3", ty_spot[0], ty_spot[1], track["pdb"])
-    via(half, "Via2", ty_spot[0], track["pdb"])
+    riser(half, ty_spot, track["pdb"])
 
     # run the tracks across the half
     # pd and pdb reach the inner edge, where the other half's tracks meet them.
