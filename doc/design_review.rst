@@ -23,9 +23,9 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
        while the diode stack fixes its base, so every millivolt of common-mode offset moves
        the follower current, and f0, by about 4%.
      - blocker
-     - The CMFB reference is a blend of the input common mode (0.8) and the summing-node
-       common mode (0.2). The summing nodes integrate any common-mode z current to zero,
-       which holds each x follower at 2*IB.
+     - The CMFB reference is a blend of the input common mode and the summing-node common
+       mode (0.8 and 0.2 first, 0.5 and 0.5 since D2). The summing nodes integrate any
+       common-mode z current to zero, which holds each x follower at 2*IB.
      - Rows ``f0_ratio`` and ``tune``; project row ``xfollower_current`` (device probes in
        the f0 bench, every corner); project row ``f0_ratio_mismatch``.
    * - R2
@@ -167,7 +167,8 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
        Newton.
      - Row ``startup`` (start-up bench, every corner); project rows ``startup_mismatch``
        (start-op bench, 30 samples at tt), ``f0_ratio_mismatch`` and ``mag_err_mismatch``
-       (30 samples at slow_cold).
+       (30 samples at slow_cold); ``make startup-sweep`` (30 samples at every corner,
+       doc/startup_sweep.md).
    * - D3
      - After the supply ramp the servo's integrator sat at a rail: vod -136 mV at fast_hot,
        10 us after the first wake.
@@ -183,7 +184,7 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - Magnitude error 0.64 dB at code 3 and 0.92 dB at code 7 at slow_cold on the
        schematic, with the op-amp's GBW at 208 to 235 MHz.
      - major
-     - Pairs S and F at 72/0.45 um and 270 uA each; GBW 265 to 308 MHz on the extracted
+     - Pairs S and F at 72/0.45 um and 270 uA each; GBW 261 to 304 MHz on the extracted
        op-amp. Every binding row runs on the extracted conveyor pair, op-amp and capacitor
        pair.
      - Row ``mag_err``; project rows ``mag_err_code0`` and ``mag_err_code7``; the op-amp's

@@ -68,6 +68,12 @@ The drawn cells alone, each in its own configuration of kind analog, from the sa
 
 The crossing corners (`make crossings`, doc/crossings.md) and the start-up sweep over every corner (`make startup-sweep`, doc/startup_sweep.md) are recorded outside CI.
 
+## Layout
+
+The three drawn cells come from layout/cpair.py, layout/cccii_pair.py and layout/opamp.py (`make layout`), which place the kit's PCells and the npn13G2 of sg13g2_pr.gds and wire them by hand. The capacitor pair puts four 1.25 pF units of each half in a common centroid, the conveyor pair mirrors one half onto the other with the loop HBTs in the order Q5 Q1 Q2 Q3 Q4 and the z mirrors between dummies, and the op-amp interleaves pairs S and F on one centroid with the CMFB pair and its references in one row. `make layout-png` writes the pictures below, which are generated.
+
+![capacitor pair](doc/cpair.png) ![conveyor pair](doc/cccii_pair.png) ![op-amp](doc/opamp.png)
+
 ## Ports
 
 | port | direction | level | function |
