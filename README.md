@@ -118,7 +118,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcltest,
 | `make crossings` | each block's bench at five crossing corners, outside CI; writes doc/crossings.md |
 | `make startup-sweep` | the start-op bench over 30 mismatch samples at every corner, outside CI; writes doc/startup_sweep.md |
 
-CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool (ngspice, signoff, KLayout with its Python module, Magic and Netgen), and runs `make test`. The last whole CI run on a clean clone took 24 minutes (1434 s) of wall time on 8 cores and 158 CPU-minutes, most of it in the whole cell's `signoff run`; the mismatch samples of the offset, start-op and magnitude rows take about half of it. The crossing corners and the start-up sweep over every corner are make targets outside CI because of their run time.
+CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool (ngspice, signoff, KLayout with its Python module, Magic and Netgen), and runs `make test`. The last whole CI run on a clean clone took 24 minutes (1438 s) of wall time on 8 cores and 159 CPU-minutes, most of it in the whole cell's `signoff run`; the mismatch samples of the offset, start-op and magnitude rows take about half of it. The crossing corners and the start-up sweep over every corner are make targets outside CI because of their run time.
 
 ## Layout of the repository
 
