@@ -5,7 +5,7 @@ BENCHES := $(shell sed -n '/^\[\[bench\]\]/{n;s/^name = "\(.*\)"/\1/p}' $(CONFIG
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/palm_phase.limits.toml)
 BUILD := build
 
-.PHONY: sim test unit signoff errterms bench pending rules
+.PHONY: sim test unit signoff errterms bench pending rules cosim
 DRAWN_CONFIGS := signoff/cpair.toml signoff/cccii_pair.toml signoff/opamp.toml
 
 # main job: the whole cell at tt
@@ -13,12 +13,12 @@ sim:
 	signoff sim $(CONFIG) tune thd idd --corner tt
 
 # own tests, the pending list, the drawn cells, then sign-off
-test: unit pending layout rules signoff
+test: unit pending layout rules cosim signoff
 
 unit:
 	tclsh tests/run.tcl
 
-signoff: layout
+signoff: layout cosim
 	@mkdir -p $(BUILD)
 	@for config in $(DRAWN_CONFIGS) $(CONFIG); do \
 	    log=$(BUILD)/signoff.$$(basename $$config .toml).log; \
@@ -42,8 +42,16 @@ errterms:
 	signoff sim $(CONFIG) ac --corner $(C) --samples 0 --out $(SIMS).ac
 	tclsh scripts/errterms.tcl $(foreach b,cccii f0 ac,$(SIMS).$(b)/spec/$(b)/$(C)/run.log)
 
+# tester and tmctl for the co-simulated benches (offset, ibmon)
+COSIM := $(BUILD)/cosim/tmctl_tester.vvp
+cosim: $(COSIM)
+
+$(COSIM): benches/tmctl_tester.sv rtl/tmctl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
 # one bench at one corner
-bench:
+bench: cosim
 	@test -n "$(B)" || { echo "make bench: give B=NAME, one of: $(BENCHES)"; exit 2; }
 	@echo " $(BENCHES) " | grep -q " $(B) " || { echo "make bench: no bench '$(B)'; benches: $(BENCHES)"; exit 2; }
 	@echo " $(CORNERS) " | grep -q " $(C) " || { echo "make bench: no corner '$(C)'; corners: $(CORNERS)"; exit 2; }
@@ -103,3 +111,16 @@ startup-sweep:
 	      echo; tail -n 3 $(BUILD)/sweep.$$c.log | sed 's/^/    /'; echo; } >> doc/startup_sweep.md; \
 	done; \
 	cat doc/startup_sweep.md; exit $$status
+
+# long records of the real-number model, outside CI; tables in doc/model_records.md
+# The parameters are the model bench's own at tt, unless MODEL_PARAMS names a file.
+MODEL_RUN := $(BUILD)/model.tt
+MODEL_PARAMS ?= $(MODEL_RUN)/spec/model/tt/model.params
+.PHONY: model-params model-records model-thd model-temp model-spectrum
+
+model-params:
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN)
+
+model-records model-thd model-temp model-spectrum:
+	@test -s $(MODEL_PARAMS) || $(MAKE) model-params
+	tclsh scripts/model_records.tcl $(if $(filter model-records,$@),all,$(@:model-%=%)) $(MODEL_PARAMS)

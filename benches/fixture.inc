@@ -2,7 +2,7 @@
 * A bench includes this, then sets its own .param values after it (the last
 * definition wins), and drives sip, sin (input sources), pds (power-down,
 * dvdd level) and iref.
-.param code=3 ramp=0 tmshort=0 atben=0 atbsel0=0 atbsel1=0 ratb=1g settled=0 tsel=1
+.param code=3 ramp=0 tmshort=0 atben=0 atbsel0=0 atbsel1=0 ratb=1g settled=0 tsel=1 rtest=100
 .param nsp={vdd/2} nsn={vdd/2}
 
 * supplies; with ramp=1 vdd rises in 2 us and dvdd, in 0.5 us, 5 us after it
@@ -32,16 +32,16 @@ Rc1 c1s code1 100
 Rc2 c2s code2 100
 Rpd pds pd 100
 
-* test controls
+* test controls; a bench that drives them from tmctl opens these (rtest)
 Vts tss 0 dc {dvdd*tmshort} pwl(0 {dvdd*tmshort*settled} 10n {dvdd*tmshort*settled} 11n {dvdd*tmshort})
 Vae aes 0 dc {dvdd*atben} pwl(0 {dvdd*atben*settled} 10n {dvdd*atben*settled} 11n {dvdd*atben})
 * atb_sel0 flips at tsel, which lies past any run unless a bench moves it
 Vs0 s0s 0 dc {dvdd*atbsel0} pwl(0 {dvdd*atbsel0*settled} 10n {dvdd*atbsel0*settled} 11n {dvdd*atbsel0} {tsel} {dvdd*atbsel0} {tsel+1n} {dvdd*(1-atbsel0)})
 Vs1 s1s 0 dc {dvdd*atbsel1} pwl(0 {dvdd*atbsel1*settled} 10n {dvdd*atbsel1*settled} 11n {dvdd*atbsel1})
-Rts tss tm_short 100
-Rae aes atb_en 100
-Rs0 s0s atb_sel0 100
-Rs1 s1s atb_sel1 100
+Rts tss tm_short {rtest}
+Rae aes atb_en {rtest}
+Rs0 s0s atb_sel0 {rtest}
+Rs1 s1s atb_sel1 {rtest}
 
 * ATB pad: a high-impedance meter unless a bench forces it
 Vatb atbs 0 {vdd/2}

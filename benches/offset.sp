@@ -1,38 +1,34 @@
-offset bench: differential output offset in input-short mode, read at the ATB pad
+offset bench: differential output offset in input-short mode, read at the ATB pad through tmctl
 .include fixture.inc
-.param code=3 tmshort=1 atben=1 atbsel0=0 settled=1
+.include tmctl.inc
+.param code=3 settled=1 cmda=1 cmdb=2 ta=0.1u tb=2m
 Iref rsup iref dc 2u
-* Two of 30 mismatch samples found no operating point in test mode at 1e-3;
-* at 2e-3 they solve, and a sample solved both ways read the same to 1 uV.
-.option reltol=2e-3
 * 10 mV of upstream offset stays applied through the source resistance
 Vip sip 0 {vdd/2+5m}
 Vin sin 0 {vdd/2-5m}
 Vpd pds 0 0
 
+* pad and meter capacitance
+Catb atb 0 2p
+
+* One of 30 mismatch samples stalled (timestep too small at the N x follower)
+* when the mux turned from outp to outn; with this charge tolerance it runs
+* through.
+.option chgtol=1e-16
+
 .control
-* outp on the pad, then outn, as two points of a sweep of atb_sel0
-* The second point starts from the first. A transient that flipped the mux stalled in up
-* to 12 of 30 samples, and a second operating point from the guesses failed in one.
-foreach c 3 0 7
-  alterparam code = $c
-  reset
-  let high = @vdvdd[dc]
-  dc vs0 0 $&high $&high
-  let vos = (v(atb)[0] - v(atb)[1]) * 1e3
-  if $c = 3
-    let vos_mv = vos
-    print vos_mv
-  end
-  if $c = 0
-    let vos_code0_mv = vos
-    print vos_code0_mv
-  end
-  if $c = 7
-    let vos_code7_mv = vos
-    print vos_code7_mv
-  end
-  destroy all
-end
+* key and 81 (outp on the pad) from 0.1 us, 82 (outn) from 2 ms
+* The short moves the input common mode by about 25 mV, and the servo takes
+* some 0.6 ms to null what that does to the loop offset, so outp is read at
+* 1.99 ms and outn at 2.008 ms.
+tran 1u 2.01m 0 20u
+meas tran vp find v(atb) at=1.99m
+meas tran vn find v(atb) at=2.008m
+meas tran tshort when v(tm_short)=0.6 rise=1
+meas tran tsel when v(atb_sel0)=0.6 rise=1
+let vos_mv = (vp - vn) * 1e3
+let tshort_us = tshort * 1e6
+let tsel_us = tsel * 1e6
+print vos_mv tshort_us tsel_us
 .endc
 .end

@@ -11,6 +11,71 @@ proc measure::finite {word} {
     expr {[string is double -strict $word] && ![string match -nocase *nan* $word] && ![string match -nocase *inf* $word]}
 }
 
+proc measure::read_text {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# least squares: the coefficients of the columns of basis (one row a sample) that fit values
+proc measure::least_squares {basis values} {
+    set n [llength $basis]
+    if {$n == 0 || $n != [llength $values]} {
+        fail "least squares over [llength $basis] rows and [llength $values] values"
+    }
+    set k [llength [lindex $basis 0]]
+    for {set i 0} {$i < $k} {incr i} {
+        for {set j 0} {$j <= $k} {incr j} {
+            set m($i,$j) 0.0
+        }
+    }
+    foreach row $basis value $values {
+        if {[llength $row] != $k} {
+            fail "least squares: a row of [llength $row] columns among rows of $k"
+        }
+        for {set i 0} {$i < $k} {incr i} {
+            set ci [lindex $row $i]
+            for {set j 0} {$j < $k} {incr j} {
+                set m($i,$j) [expr {$m($i,$j) + $ci * [lindex $row $j]}]
+            }
+            set m($i,$k) [expr {$m($i,$k) + $ci * $value}]
+        }
+    }
+
+    # solve the normal equations by Gauss-Jordan elimination with pivoting
+    for {set col 0} {$col < $k} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < $k} {incr row} {
+            if {abs($m($row,$col)) > abs($m($pivot,$col))} {
+                set pivot $row
+            }
+        }
+        if {abs($m($pivot,$col)) < 1e-30} {
+            fail "least squares: the normal equations are singular"
+        }
+        for {set j 0} {$j <= $k} {incr j} {
+            set swap $m($col,$j)
+            set m($col,$j) $m($pivot,$j)
+            set m($pivot,$j) $swap
+        }
+        for {set row 0} {$row < $k} {incr row} {
+            if {$row == $col} continue
+            set factor [expr {$m($row,$col) / $m($col,$col)}]
+            for {set j $col} {$j <= $k} {incr j} {
+                set m($row,$j) [expr {$m($row,$j) - $factor * $m($col,$j)}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $k} {incr i} {
+        lappend result [expr {$m($i,$k) / $m($i,$i)}]
+    }
+    return $result
+}
+
 # read a wrdata file: columns "t v1 t v2 ...", keep time and each value column
 proc measure::read_table {path} {
     if {[catch {open $path r} channel]} {
@@ -98,55 +163,21 @@ proc measure::phase {rows column_a column_b freq cycles t_end {reader iq}} {
 proc measure::tone_fit {rows column freq t1 t2} {
     set w [expr {2.0 * acos(-1.0) * $freq}]
     set tm [expr {0.5 * ($t1 + $t2)}]
-    for {set i 0} {$i < 4} {incr i} {
-        for {set j 0} {$j < 5} {incr j} {
-            set m($i,$j) 0.0
-        }
-    }
-    set count 0
+    set basis {}
+    set values {}
     foreach row $rows {
         set t [lindex $row 0]
         if {$t < $t1 || $t > $t2} continue
-        set v [lindex $row $column]
-        set basis [list [expr {sin($w * $t)}] [expr {cos($w * $t)}] 1.0 [expr {($t - $tm) / ($t2 - $t1)}]]
-        for {set i 0} {$i < 4} {incr i} {
-            for {set j 0} {$j < 4} {incr j} {
-                set m($i,$j) [expr {$m($i,$j) + [lindex $basis $i] * [lindex $basis $j]}]
-            }
-            set m($i,4) [expr {$m($i,4) + [lindex $basis $i] * $v}]
-        }
-        incr count
+        lappend basis [list [expr {sin($w * $t)}] [expr {cos($w * $t)}] 1.0 [expr {($t - $tm) / ($t2 - $t1)}]]
+        lappend values [lindex $row $column]
     }
-    if {$count < 8} {
-        fail "only $count samples between $t1 and $t2"
+    if {[llength $values] < 8} {
+        fail "only [llength $values] samples between $t1 and $t2"
     }
-
-    # solve the normal equations by Gauss-Jordan elimination with pivoting
-    for {set col 0} {$col < 4} {incr col} {
-        set pivot $col
-        for {set row [expr {$col + 1}]} {$row < 4} {incr row} {
-            if {abs($m($row,$col)) > abs($m($pivot,$col))} {
-                set pivot $row
-            }
-        }
-        if {abs($m($pivot,$col)) < 1e-30} {
-            fail "the tone fit between $t1 and $t2 is singular"
-        }
-        for {set j 0} {$j < 5} {incr j} {
-            set swap $m($col,$j)
-            set m($col,$j) $m($pivot,$j)
-            set m($pivot,$j) $swap
-        }
-        for {set row 0} {$row < 4} {incr row} {
-            if {$row == $col} continue
-            set factor [expr {$m($row,$col) / $m($col,$col)}]
-            for {set j $col} {$j < 5} {incr j} {
-                set m($row,$j) [expr {$m($row,$j) - $factor * $m($col,$j)}]
-            }
-        }
+    if {[catch {least_squares $basis $values} coefficients]} {
+        fail "the tone fit between $t1 and $t2 failed: $coefficients"
     }
-    set a [expr {$m(0,4) / $m(0,0)}]
-    set b [expr {$m(1,4) / $m(1,1)}]
+    lassign $coefficients a b
     list [expr {hypot($a, $b)}] [expr {atan2($b, $a) * 180.0 / acos(-1.0)}]
 }
 

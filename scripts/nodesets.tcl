@@ -6,11 +6,13 @@
 # "name = value" for every node and for vdd, at several codes. Each node's voltage is
 # fitted as a + b*vdd + c*ln(code+1) over every point and written as a .nodeset; the bias
 # voltages follow the log of IB closely enough. Nodes that FIXTURE already guesses are
-# left out, and so are nodes that
-# the fit misses by more than 50 mV, which are set by leakage alone (off switch stacks).
+# left out, and so are nodes that the fit misses by more than 50 mV, which are set by
+# leakage alone (off switch stacks).
 # Only named nets of the project's own subcircuits are kept: nodes inside a kit device,
 # inside a device of an extracted cell, or named by position in the extraction do not
 # exist in every netlist.
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc fail {message} {
     puts stderr "nodesets: $message"
@@ -18,11 +20,9 @@ proc fail {message} {
 }
 
 proc read_text {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
+    if {[catch {measure::read_text $path} text]} {
+        fail $text
     }
-    set text [read $channel]
-    close $channel
     return $text
 }
 
@@ -87,44 +87,22 @@ proc fit {xs zs ys} {
             lappend keep $column
         }
     }
-    set k [llength $keep]
-    for {set i 0} {$i < $k} {incr i} {
-        for {set j 0} {$j <= $k} {incr j} {
-            set m($i,$j) 0.0
+    set basis {}
+    for {set r 0} {$r < $n} {incr r} {
+        set row {}
+        foreach column $keep {
+            lappend row [lindex $column $r]
         }
-        for {set r 0} {$r < $n} {incr r} {
-            set ci [lindex $keep $i $r]
-            for {set j 0} {$j < $k} {incr j} {
-                set m($i,$j) [expr {$m($i,$j) + $ci * [lindex $keep $j $r]}]
-            }
-            set m($i,$k) [expr {$m($i,$k) + $ci * [lindex $ys $r]}]
-        }
+        lappend basis $row
     }
-    for {set col 0} {$col < $k} {incr col} {
-        set pivot $col
-        for {set row [expr {$col + 1}]} {$row < $k} {incr row} {
-            if {abs($m($row,$col)) > abs($m($pivot,$col))} {
-                set pivot $row
-            }
-        }
-        for {set j 0} {$j <= $k} {incr j} {
-            set swap $m($col,$j)
-            set m($col,$j) $m($pivot,$j)
-            set m($pivot,$j) $swap
-        }
-        for {set row 0} {$row < $k} {incr row} {
-            if {$row == $col} continue
-            set factor [expr {$m($row,$col) / $m($col,$col)}]
-            for {set j $col} {$j <= $k} {incr j} {
-                set m($row,$j) [expr {$m($row,$j) - $factor * $m($col,$j)}]
-            }
-        }
+    if {[catch {measure::least_squares $basis $ys} solved]} {
+        fail $solved
     }
     set result {}
     set index 0
     foreach flag $used {
         if {$flag} {
-            lappend result [expr {$m($index,$k) / $m($index,$index)}]
+            lappend result [lindex $solved $index]
             incr index
         } else {
             lappend result 0.0

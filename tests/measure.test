@@ -148,5 +148,37 @@ test phase-fit-empty {a window without enough samples fails} -body {
     measure::tone_fit [drifting_rows 2.2e6 4e-6 1e-6 -90.0 0.0 0.0] 2 2.2e6 1e-6 2e-6
 } -returnCodes error -match glob -result {*samples between*}
 
+test least-squares-line {y = 2 + 3x reads a = 2 and b = 3, not their swap} -body {
+    set basis {}
+    set values {}
+    foreach x {0.0 1.0 2.0 5.0} {
+        lappend basis [list 1.0 $x]
+        lappend values [expr {2.0 + 3.0 * $x}]
+    }
+    lassign [measure::least_squares $basis $values] a b
+    list [expr {abs($a - 2.0) < 1e-9}] [expr {abs($b - 3.0) < 1e-9}]
+} -result {1 1}
+
+test least-squares-noisy {a line with alternating +-0.1 errors fits through their mean} -body {
+    set basis {}
+    set values {}
+    set sign 1.0
+    foreach x {0.0 1.0 2.0 3.0 4.0 5.0} {
+        lappend basis [list 1.0 $x]
+        lappend values [expr {-1.0 + 0.5 * $x + 0.1 * $sign}]
+        set sign [expr {-$sign}]
+    }
+    lassign [measure::least_squares $basis $values] a b
+    list [expr {abs($a + 1.0) < 0.1}] [expr {abs($b - 0.5) < 0.05}]
+} -result {1 1}
+
+test least-squares-singular {two equal columns cannot be told apart} -body {
+    measure::least_squares {{1.0 1.0} {2.0 2.0} {3.0 3.0}} {1.0 2.0 3.0}
+} -returnCodes error -match glob -result {*singular*}
+
+test least-squares-lengths {more values than rows is an error} -body {
+    measure::least_squares {{1.0 0.0} {1.0 1.0}} {1.0 2.0 3.0}
+} -returnCodes error -match glob -result {*2 rows and 3 values*}
+
 cleanupTests
 exit [expr {$failed > 0}]

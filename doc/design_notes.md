@@ -78,3 +78,17 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 **Floating dvdd read as present at 85 C.** The crossing runs (`make crossings`) showed ok rising on a floating dvdd at slow MOS hot and fast MOS hot at 3.0 V, and the block bench then showed the same at fast_hot. Early in the vdd ramp the stack gates couple the floating dvdd up to 0.64 V while okb is only 0.5 V, so the okb-gated clamp is still off, and at 85 C the sense device turns on, ok rises and the clamp stays off for good. A second clamp gated by sense, which rises with vdd from the start, holds the floating dvdd at 0.41 to 0.53 V at every corner and crossing; a longer hold device had not helped. The block bench drives pdin directly, because its 1 kOhm and 10 fF node stalled the fast_cold run.
 
 **Level-shifter static current of 1 to 6 nA.** The input inverter's thin-oxide gate leakage; it is now 0.3/0.13 um, since a longer device leaked more.
+
+## Test-mode controller and co-simulation
+
+**Serial port ran at twice its rate in co-simulation.** With the adc_bridge thresholds at 0.3 and 0.7 of dvdd, every clock edge passed through an unknown, and Icarus counts 0, x, 1 as two rising edges, so the tester's sck ran at clk/2. One threshold at half dvdd fixed it.
+
+**Clock edges cost more analog time than the cell.** An analog 50 MHz clock through a bridge put 25 analog time steps into every cycle (4,275 steps in the first 3.5 us). A digital oscillator gated in the digital domain costs no analog step, and the transient now steps only at the controller's output edges.
+
+**Offset through tmctl read -25 mV on average.** Read a few microseconds after the short, the offset was -60 to +7 mV over 30 samples, against -4 to +3 mV from an operating point in test mode. The short moves the input common mode by about 25 mV (the divider gives 1.625 V at 3.3 V), and the servo takes about 0.6 ms to null what that does to the loop offset. The bench now reads outp 1.99 ms after the key and outn just after 82, and the first transient also kept the code bits stepping at 10 ns, which had dragged the servo by 0.2 V. With the long transient the codes 0 and 7 rows would cost 50 s a sample, so they read the settled state from an operating point in their own bench (offcodes), with the test pins set by the fixture.
+
+**Mux turn stalled one sample.** Sample 25 of 30 stopped with timestep too small at the N x follower when atb_sel0 rose at 2.0009 ms. `.option chgtol=1e-16` runs it through and leaves the nominal reading at -0.754 mV, as before.
+
+## Model
+
+**Model bench at fast_hot spent minutes on one operating point.** At code 1 the whole-cell operating point failed gmin and source stepping and fell back to a transient start, where the tune bench solves the same circuit in seconds. The only difference was the order of the cells in the netlist; the bench now lists its blocks in the order that signoff writes for the plain decks.
