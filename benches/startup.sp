@@ -40,8 +40,10 @@ compose ramped values 0 0 0 0 0 1
 
 * run each start, then record the end state and the waveform
 let period = 1 / $tone
+let ncase = length(forcep)
+echo "start_cases = $&ncase"
 let k = 0
-while k < 6
+while k < ncase
   setplot const
   set case = "$&k"
   let fp = forcep[k]

@@ -40,7 +40,7 @@ proc model::figure {figures name} {
 proc model::log_errors {text} {
     set found {}
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|\merror:|aborted|timestep too small|no such vector|failed!|singular matrix|failed to converge|cannot open} $line]} {
+        if {[regexp -nocase {^\s*error|\merror:|aborted|timestep too small|no such vector|failed!|cannot open} $line]} {
             lappend found [string trim $line]
         }
     }

@@ -30,8 +30,12 @@ proc post {bench folder} {
         }
         startup {
             set tone [measure::logged $log tone_hz]
+            set cases [measure::logged $log start_cases]
+            if {$cases != round($cases) || $cases < 1} {
+                error "post: start_cases is $cases"
+            }
             set bad 0
-            for {set case 0} {$case < 6} {incr case} {
+            for {set case 0} {$case < round($cases)} {incr case} {
                 set deviation [measure::logged $log start${case}_dev_v]
                 set rows [measure::read_table [file join $folder start$case.txt]]
                 set t_end [lindex $rows end 0]

@@ -44,6 +44,10 @@ test log-stall {a stalled transient voids the run} -body {
     expr {[llength [model::log_errors [read_case stalled.log]]] > 0}
 } -result 1
 
+test log-recovered {an operating point that gmin stepping recovers does not void the run} -body {
+    model::log_errors [read_case recovered.log]
+} -result {}
+
 test f0-ideal {2*IB/(2*pi*VT*C) at 1 uA, 27 C and 5 pF is 2.4617 MHz} -body {
     near [model::f0_ideal 1e-6 27.0 5e-12] 2.4617e6 1e3
 } -result 1

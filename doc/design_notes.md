@@ -92,3 +92,5 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 ## Model
 
 **Model bench at fast_hot spent minutes on one operating point.** At code 1 the whole-cell operating point failed gmin and source stepping and fell back to a transient start, where the tune bench solves the same circuit in seconds. The only difference was the order of the cells in the netlist; the bench now lists its blocks in the order that signoff writes for the plain decks.
+
+**Droop bench still stalls at fast_hot.** The servo droop (a stretch row) is not measured: the bench stops at 22.95 us, the wake after its short power-down, with timestep too small at the P x follower. `.option chgtol=1e-16`, which carried the tran bench through its first wake, did not help here, and a 10 ns step limit over the 10 ms power-down would cost some 200,000 steps.
