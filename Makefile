@@ -124,3 +124,8 @@ model-params:
 model-records model-thd model-temp model-spectrum:
 	@test -s $(MODEL_PARAMS) || $(MAKE) model-params
 	tclsh scripts/model_records.tcl $(if $(filter model-records,$@),all,$(@:model-%=%)) $(MODEL_PARAMS)
+
+# datasheet curves: curve benches through signoff sim and the model's THD record, pictures in doc/
+.PHONY: datasheet
+datasheet: model-thd
+	tclsh scripts/datasheet.tcl

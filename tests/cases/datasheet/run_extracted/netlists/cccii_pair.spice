@@ -1,0 +1,3 @@
+* cccii_pair, extracted by Magic
+.subckt cccii_pair a b
+.ends

@@ -1,0 +1,3 @@
+* cpair, extracted by Magic
+.subckt cpair a b
+.ends

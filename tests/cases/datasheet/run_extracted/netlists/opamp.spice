@@ -1,0 +1,3 @@
+* opamp, extracted by Magic
+.subckt opamp a b
+.ends

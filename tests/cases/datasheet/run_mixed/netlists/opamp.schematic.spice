@@ -1,0 +1,3 @@
+* opamp
+.subckt opamp a b
+.ends

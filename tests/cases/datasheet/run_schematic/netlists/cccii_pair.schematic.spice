@@ -1,0 +1,3 @@
+* cccii_pair
+.subckt cccii_pair a b
+.ends

@@ -1,0 +1,3 @@
+* cpair
+.subckt cpair a b
+.ends

@@ -6,7 +6,7 @@ palm-phase is a fully differential first-order all-pass phase cell for IHP SG13G
 
 so with the 2.0 uA reference the eight codes place f0 from 0.62 to 4.9 MHz at 27 C. Each half is a current-controlled current conveyor (CCCII+) whose x-terminal resistance Rx = VT/(2*IB) sets the pole, inside the loop of a fully differential folded-cascode difference amplifier, after "Dual-Output All-Pass Filter Employing Fully-Differential Operational Amplifier and Current-Controlled Current Conveyor" (Biolkova, Kolka, Biolek), Section 2. The outputs have low impedance and follow the input common mode, so cells can be cascaded. Power-down with a fast wake serves duty-cycled chains, and a test mode lets a tester read the offset and the bias current at the ATB pad.
 
-This is the second release: every block is hand-written SPICE on the kit's devices, and the core's conveyor pair, op-amp and capacitor pair are drawn with the kit's PCells by short scripts, clean in DRC and LVS. Every row of the sign-off runs on their extracted netlists. The real-number model and the test-mode controller come later (see Pending).
+This is the third release. Every block is hand-written SPICE on the kit's devices, and the core's conveyor pair, op-amp and capacitor pair are drawn with the kit's PCells by short scripts, clean in DRC and LVS. Every row of the sign-off runs on their extracted netlists. A real-number SystemVerilog model of the cell (model/) takes its parameters from block simulations at each corner and is held to the transistors on f0. The test-mode controller tmctl (rtl/) unlocks the input-short and bias-monitor states from a serial port; the offset and bias-monitor benches enter those states through it, co-simulated in Icarus, and it goes through the stock OpenROAD flow on the kit's standard cells (flow/). The datasheet (doc/datasheet.md) is written as a user guide.
 
 ## Block diagram
 
@@ -41,10 +41,11 @@ The figures below come from one CI run (`.ci/run` on a clean clone, which calls 
 | THD, top code, 10 mV peak at f0 | at most 1.5% | 0.24% | 0.26% | 0.37% | extracted core |
 | wake-up to 0.5 dB and 3 degrees | at most 5 us | | 3.29 us | | extracted core |
 | power-down current | at most 0.3 uA | | | 0.033 uA | extracted core |
-| offset, mean and 3 sigma of 30 samples, codes 3, 0 and 7 | within 15 mV | -4.14 to +3.45 mV at each code | | | extracted core |
+| offset, mean and 3 sigma of 30 samples, code 3, test mode entered through tmctl | within 15 mV | -4.14 to +3.44 mV | | | extracted core, tmctl in Icarus |
+| offset, mean and 3 sigma of 30 samples, codes 0 and 7 (project rows) | within 15 mV | -4.14 to +3.45 mV | | | extracted core |
 | supply current, top code | at most 2.5 mA | 1.84 mA | | | extracted core |
 | largest HBT Vce, ramp, power-down and signal | at most 1.5 V | 1.29 V | 1.24 V | 1.36 V | extracted core |
-| HBT Vce in steady state (project rows) | 0.4 to 1.2 V | 0.61 to 0.71 V | 0.41 to 0.77 V | 0.55 to 0.92 V | extracted core |
+| HBT Vce in steady state (project rows) | 0.4 to 1.2 V | 0.61 to 0.71 V | 0.41 to 0.77 V | 0.55 to 0.92 V | schematic conveyor (cccii bench) |
 | phase at 2*IB/(2*pi*VT*C) after a supply ramp | -102.6 to -87.3 deg | -96.3 deg | -95.9 deg | -96.8 deg | extracted core |
 | differential loop margin, codes 0 and 7 | at least 55 deg | 74.1 deg | 73.3 deg | 75.5 deg | extracted core |
 | common-mode loop margin | at least 45 deg | 74.8 deg | 65.1 deg | 82.9 deg | extracted core |
@@ -52,7 +53,12 @@ The figures below come from one CI run (`.ci/run` on a clean clone, which calls 
 | bad starts: a plain start, each summing node forced low and high, a supply ramp | 0 | 0 of 6 | 0 of 6 | 0 of 6 | extracted core |
 | bad starts: each summing node guessed low and high, 30 samples (project row) | 0 | 0 of 150 | | | extracted core |
 | DC of vod 10 us after the first wake (project row) | within 5 mV | -73.9 mV | -61.5 mV | -89.3 mV | extracted core; unmet, pending |
-| bias-monitor error (stretch) | at most 3% | 0.063% | 0.033% | 0.24% | extracted core |
+| bias-monitor error, monitor entered through tmctl (stretch) | at most 3% | 0.068% | | | extracted core, tmctl in Icarus |
+| model f0 against the transistors, worst of the eight codes | at most 3% | 1.53% | 1.73% | | model and extracted core |
+| tmctl bench failures around the model | 0 | 0 of 50 checks | | | RTL and model, Icarus |
+| tmctl outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
+| routing, DRC and antenna violations of the routed tmctl | 0 | 0 | | | routed tmctl |
+| worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 8.81 and 0.112 ns | | | routed tmctl |
 | f0 over temperature, PTAT reference (stretch) | at most 5% | 8.1% (-20 C), 9.1% (27 C), not measured at 85 C | | | extracted core; unmet, pending |
 | f0 ratio, 3 sigma of 30 samples (stretch) | 0.80 to 1.05 | 0.870 to 0.956 | | | extracted core |
 
@@ -103,13 +109,17 @@ Some block ports differ from the plan, each for a reason:
 
 ## Use
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcltest, GNU make and `signoff`, the project's sign-off tool (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` means the cell is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice 45 with its Icarus bridge for d_cosim, the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcltest and tcllib, GNU make, Icarus Verilog 13, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic, Netgen and `signoff`, the project's sign-off tool (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` means the cell is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 | command | what it does |
 |---|---|
 | `make sim` | the main job: the whole cell at tt through `signoff sim`, f0 at each code (tune), THD and supply current |
 | `make test` | the project's own tests, the pending list, the drawn cells (`make layout`, `make rules`), then `signoff run` on the three drawn cells' configurations and on signoff/palm_phase.toml |
 | `make bench B=NAME C=CORNER` | one bench at one corner (corners tt, slow_cold, fast_hot) |
+| `make cosim` | the tester and tmctl compiled for the co-simulated offset and ibmon benches (build/cosim) |
+| `make model-params` | the model bench at tt, whose parameter file the records use |
+| `make model-records` | the model's long records (THD against amplitude, f0 against code and temperature, a long spectrum) into doc/model_records.md; `make model-thd`, `model-temp` and `model-spectrum` run one |
+| `make datasheet` | the datasheet's curves: the curve benches through `signoff sim doc/curves.toml` and the model's THD record, drawn with gnuplot (installed when missing) into doc/datasheet_*.png |
 | `make layout` | the GDS of the drawn cells (cpair, cccii_pair, opamp) from their scripts in layout/ |
 | `make rules` | the project's own check of LU.b and the wide-metal spacing rules on every drawn cell |
 | `make layout-png` | the pictures of the drawn cells in doc/ |
@@ -126,16 +136,19 @@ CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool (ngspi
 |---|---|
 | cells | one hand-written subcircuit a block |
 | layout | the scripts that draw the conveyor pair, the op-amp and the capacitor pair with the kit's PCells, the own rule check (rules.py) and the picture script |
-| benches | plain ngspice decks, one a bench; fixture.inc is the common test fixture of the whole cell, nodesets.inc its generated starting guesses |
-| scripts | the gain-error terms, the waveform measurements of the benches' post step, the starting-guess fit and the crossing-corner report |
+| benches | plain ngspice decks, one a bench; fixture.inc is the common test fixture of the whole cell, nodesets.inc its generated starting guesses, tmctl.inc and tmctl_tester.sv the co-simulated tester and tmctl, model_*.inc the decks of the model bench |
+| model | the real-number model of the cell and its testbenches |
+| rtl | the test-mode controller tmctl, its self-checking bench and its reset test |
+| flow | the stock OpenROAD flow on tmctl: configuration, constraints and the script that reads its figures |
+| scripts | the model bench, the logic bench, the model's records, the datasheet curves, the gain-error terms, the waveform measurements of the benches' post step, the starting-guess fit and the crossing-corner report |
 | signoff | the locked limits, the configurations of the cell and of each drawn cell, and the pending list |
 | tests | tests of the scripts and of the rule check, with their cases, and the planted faults |
-| doc | the design review table, the design notes, the crossing-corner and start-up reports, and pictures of the drawn cells |
+| doc | the datasheet with its curves, the design review table, the design notes, the model's records, the crossing-corner and start-up reports, and pictures of the drawn cells |
 
 ## Pending
 
 Only SIGNOFF PASS signs the cell off; this release ends with SIGNOFF OPEN. signoff/pending lists, with its figures:
 
-- the project row for the DC of vod 10 us after the first wake, missed at fast_hot, where the wake's output excursion disturbs the servo (design notes, Whole cell);
-- the stretch row f0 over temperature, whose operating point at 85 C does not converge;
-- the parts of the third release: the real-number model, the test-mode controller tmctl with its bench and flow, and their two planted faults.
+- the project row for the DC of vod 10 us after the first wake, where the wake's output excursion disturbs the servo (design notes, Whole cell);
+- one start at slow_cold in the start-up sweep outside CI that finds no operating point;
+- the stretch rows f0 over temperature, whose operating point at 85 C does not converge, and the servo's droop over a long power-down.
