@@ -4,7 +4,9 @@ Design review
 The plan of the cell was reviewed before any design work by reading and arithmetic, with
 single-device ngspice checks on the kit models where a number decided a finding. A second
 reading of the plan and the specification added cases S1 to S4, and the review of the first
-landing's runs added D1 to D7. The table gives each
+landing's runs added D1 to D7. The test-mode controller, the co-simulated test benches and
+the tester's procedure in the datasheet were read once more, with the controller simulated
+in Icarus, which added T1 to T6. The table gives each
 finding with its failing case, severity, the fix, and the test or run that covers it. A
 row, bench or pending key named here is in ``signoff/palm_phase.toml``,
 ``signoff/palm_phase.limits.toml`` or ``signoff/pending``.
@@ -211,3 +213,49 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - Operating points start from the fitted guesses and solve by Newton; the crossing
        corners and the full start-up sweep are make targets with recorded results.
      - README: the last CI run took 24 minutes on 8 cores.
+   * - T1
+     - In the unlocked state 5A is not a command: 5A C3 81 sent again from there leaves the
+       controller locked and every output at 0, where its user guide said that a 5A always
+       arms the key.
+     - major
+     - The user guides (rtl/README.md, datasheet) now say that 5A locks an unlocked
+       controller and that a key sent again must be sent twice; the logic is unchanged,
+       because a relock on any word that is not a command is the safe side.
+     - Logic bench: a wrong command word relocks, then normal operation after reset.
+   * - T2
+     - A locked controller or pd left high both read 0 mV of offset (an open pad, or both
+       outputs held at the divider), so a part whose test mode never turned on passes.
+     - major
+     - The tester's procedure keeps pd low, proves the key with the bias monitor (84, the
+       pad current against IB within 3%) before the offset, and requires each pad reading
+       within 0.1 V of VDD/2.
+     - Datasheet, Test mode; ibmon bench (84 through the controller); logic bench (wrong
+       keys leave the pad undriven).
+   * - T3
+     - With a test state set, pd high left the short's divider on: about 12 uA against the
+       0.3 uA power-down row.
+     - minor
+     - The tm_short and atb_en level shifters are forced by the cell's power-down (pd or no
+       dvdd) instead of by the dvdd detector alone.
+     - ipd bench: the power-down current is printed, and judged, with the test state off and
+       then on.
+   * - T4
+     - Without a reset at power-up the flip-flops can hold a state that no command gives,
+       such as outp on the pad without the input short.
+     - minor
+     - rst_n must be held low until dvdd and clk are stable, as a chip's power-on reset does;
+       the user guides say so.
+     - Reset test (every output known after reset, with the serial inputs unknown).
+   * - T5
+     - The serial port's timing was given only as sck at most clk/4; a 10 ns sck pulse at
+       50 MHz lost the key frame in about half of the clk phases.
+     - minor
+     - A timing table in clk periods in rtl/README.md and the datasheet.
+     - The co-simulated offset and ibmon benches drive the port with sck at clk/4 and
+       every other time above its minimum.
+   * - T6
+     - The datasheet asked for a 1 ms wait after 81, which no run showed.
+     - minor
+     - The procedure asks for the 1.9 ms that the offset bench waits.
+     - offset bench (outp read 1.89 ms after 81, 30 mismatch samples).
+

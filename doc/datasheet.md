@@ -149,7 +149,17 @@ The picture shows a release at slow_cold with a 10 mV peak tone at f0 on the inp
 
 ## Test mode
 
-The test controls tm_short, atb_en and atb_sel[1:0] are driven by the test-mode controller tmctl, a small logic block on dvdd that a tester programs through a serial port. tmctl is clocked by clk (50 MHz nominal) and takes one 8-bit word a frame in SPI mode 0: sdi is sampled on the rising edge of sck, MSB first, between csn falling and csn rising. sck must run at most at clk/4. All three serial inputs are synchronised to clk, and every output is registered.
+The test controls tm_short, atb_en and atb_sel[1:0] are driven by the test-mode controller tmctl, a small logic block on dvdd that a tester programs through a serial port. tmctl is clocked by clk (50 MHz nominal) and takes one 8-bit word a frame in SPI mode 0: sdi is sampled on the rising edge of sck, MSB first, between csn falling and csn rising. All three serial inputs are synchronised to clk by two flip-flops, and every output is registered. Keep the serial timing within these limits, counted in clk periods (20 ns at 50 MHz), because a shorter time can lose a frame and leave tmctl locked:
+
+| parameter | minimum |
+|---|---|
+| sck high, sck low | 2 clk periods each |
+| csn falling to the first sck rising | 1 clk period |
+| last sck rising to csn rising | 2 clk periods |
+| csn high between frames | 2 clk periods |
+| rst_n rising to the first csn falling | 3 clk periods |
+
+Hold rst_n low from power-up until dvdd and clk are stable, as a chip's power-on reset does. The flip-flops power up in any state, and without a reset the outputs can hold a state that no command gives.
 
 | port | direction | function |
 |---|---|---|
@@ -170,19 +180,20 @@ After reset tmctl is locked and every output is 0. The key is the word 5A follow
 | 84 | 0 | 1 | 10 | bias monitor, the pad sinks IB |
 | any other | 0 | 0 | 00 | off, tmctl locks again |
 
-A frame of other than 8 bits also locks tmctl again and returns every output to 0. While tmctl is locked, a wrong word or a broken frame restarts the key.
+A frame of other than 8 bits also locks tmctl again and returns every output to 0. While tmctl is locked, a wrong word or a broken frame restarts the key. In the unlocked state 5A is not a command: it locks tmctl, and the C3 after it finds tmctl locked. If your program sends the key again, send it twice (5A C3 5A C3).
 
-In input short the internal inputs are tied to VDD/2 and the input pins are disconnected, so an offset from the upstream stage does not enter the reading. To read the offset, your tester:
+In input short the internal inputs are tied to VDD/2 and the input pins are disconnected, so an offset from the upstream stage does not enter the reading. Keep pd low through the whole test. tmctl has no read-back, and an open pad reads whatever the meter makes of it, so the procedure first proves that the key was taken. To read the offset, your tester:
 
 1. pulses rst_n low with clk running,
 2. sends 5A, then C3,
-3. sends 81 and reads the pad voltage (outp),
-4. sends 82 and reads the pad voltage (outn),
-5. takes the offset as the first reading minus the second.
+3. sends 84, forces the pad to VDD/2 and checks that it sinks IB of the present code, (code+1)*Iref/8, within 3%,
+4. releases the pad, sends 81, waits at least 1.9 ms and reads the pad voltage (outp), which must lie within 0.1 V of VDD/2,
+5. sends 82 and reads the pad voltage (outn) after a few microseconds,
+6. takes the offset as the first reading minus the second.
 
-Read the pad with a high-impedance meter. The short moves the core's input common mode from the pins' level to the divider's VDD/2 (about 25 mV at 3.3 V), and the offset servo needs about 0.6 ms to null what that does to the loop offset, so wait at least 1 ms after 81 before you read outp. The outn reading can follow 82 within microseconds, because 82 changes only the multiplexer. In the offset bench the meter is 1 GOhm with 2 pF, the key and 81 start at 0.1 us and outp is read at 1.99 ms, and 82 starts at 2 ms and outn is read at 2.008 ms.
+The wait in step 4 is needed because the short moves the core's input common mode from the pins' level to the divider's VDD/2 (about 25 mV at 3.3 V), and the offset servo then takes about 0.6 ms to null what that does to the loop offset. Step 5 changes only the multiplexer. Read the pad with a high-impedance meter. The offset bench runs steps 2, 4, 5 and 6 with a meter of 1 GOhm and 2 pF: the key and 81 start at 0.1 us, outp is read at 1.99 ms, 82 starts at 2 ms and outn is read at 2.008 ms. The ibmon bench runs step 3 at code 7, with the key and 84 from 0.1 us and the current read from 4 to 5 us.
 
-To read the bias current, send 84, force the pad to VDD/2 and measure the current into it. It equals IB of the present code, (code+1)*Iref/8, within 0.24% over the corners at code 7. Send 80 to leave the test mode and keep tmctl unlocked, or any other word to leave it and lock tmctl.
+The bias monitor of step 3 reads within 0.24% of IB over the corners at code 7. Send 80 to leave the test mode and keep tmctl unlocked, or any other word to leave it and lock tmctl. Power-down turns the input short and the test bus off even while a test state is set, so the power-down current holds in every state.
 
 ## Using the model
 

@@ -28,7 +28,21 @@ The key is the word 5A followed by the word C3 in the next frame. Once unlocked,
 | 82 | input short, pad shows outn | 1 | 1 | 01 |
 | 84 | bias monitor, pad sinks IB | 0 | 1 | 10 |
 
-Any other word, or a frame of other than 8 bits, locks the controller again and returns every output to 0. While locked, such a frame restarts the key. A 5A always arms the key again, so the frames 5A 5A C3 unlock. Reset locks the controller and returns it to the normal state.
+Any other word, or a frame of other than 8 bits, locks the controller again and returns every output to 0. While locked, such a frame restarts the key, and a 5A arms it, also right after another 5A, so the frames 5A 5A C3 unlock. In the unlocked state 5A is not a command: it locks the controller, and the C3 after it finds the controller locked, so a test program that sends the key again must send it twice (5A C3 5A C3) or send a locking word first. Reset locks the controller and returns it to the normal state.
+
+Hold rst_n low from power-up until dvdd and clk are stable (the chip's power-on reset). The flip-flops power up in any state, and without a reset the outputs can hold a state that no command gives, such as outp on the pad without the input short.
+
+## Serial timing
+
+The serial inputs are sampled on clk through two flip-flops, so every time below is counted in clk periods (20 ns at 50 MHz). A shorter time can lose a frame, which leaves the controller locked.
+
+| parameter | minimum |
+|---|---|
+| sck high, sck low | 2 clk periods each |
+| csn falling to the first sck rising | 1 clk period |
+| last sck rising to csn rising | 2 clk periods |
+| csn high between frames | 2 clk periods |
+| rst_n rising to the first csn falling | 3 clk periods |
 
 ## Verification
 
