@@ -1,4 +1,4 @@
-ipd bench: supply current in power-down with iref on, test state off and then on
+ipd bench: supply current in power-down with iref on
 .include fixture.inc
 .param code=7
 Iref rsup iref dc 2u
@@ -7,18 +7,11 @@ Vin sin 0 {vdd/2}
 Vpd pds 0 pwl(0 0 10n 0 11n {dvdd})
 
 .control
-* the second run holds input short and the test bus on through the power-down
-foreach t 0 1
-  alterparam tmshort = $t
-  alterparam atben = $t
-  reset
-  tran 10n 20u
-  let isupply = -(i(vvdd) + i(vdvdd))
-  meas tran isum avg isupply from = 18u to = 20u
-  let ipd_ua = isum * 1e6
-  print ipd_ua
-  meas tran iref_v avg v(iref) from = 18u to = 20u
-  destroy all
-end
+tran 10n 20u
+let isupply = -(i(vvdd) + i(vdvdd))
+meas tran isum avg isupply from = 18u to = 20u
+let ipd_ua = isum * 1e6
+print ipd_ua
+meas tran iref_v avg v(iref) from = 18u to = 20u
 .endc
 .end

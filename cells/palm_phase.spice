@@ -6,10 +6,8 @@ Xlpd pd pdl pdlb okb dvdd vdd vss lvlup
 Xlc0 code0 c0 c0b okb dvdd vdd vss lvlup
 Xlc1 code1 c1 c1b okb dvdd vdd vss lvlup
 Xlc2 code2 c2 c2b okb dvdd vdd vss lvlup
-* the short's divider and the test bus follow power-down too, so that nothing
-* static is left on in power-down with a test state set
-Xlts tm_short ts tsb pdi dvdd vdd vss lvlup
-Xlae atb_en ae aeb pdi dvdd vdd vss lvlup
+Xlts tm_short ts tsb okb dvdd vdd vss lvlup
+Xlae atb_en ae aeb okb dvdd vdd vss lvlup
 Xls0 atb_sel0 s0 s0b okb dvdd vdd vss lvlup
 Xls1 atb_sel1 s1 s1b okb dvdd vdd vss lvlup
 

@@ -235,10 +235,12 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - With a test state set, pd high left the short's divider on: about 12 uA against the
        0.3 uA power-down row.
      - minor
-     - The tm_short and atb_en level shifters are forced by the cell's power-down (pd or no
-       dvdd) instead of by the dvdd detector alone.
-     - ipd bench: the power-down current is printed, and judged, with the test state off and
-       then on.
+     - The datasheet asks you to leave the test mode (80) before power-down. Forcing the
+       tm_short and atb_en level shifters by the cell's power-down was tried: it held the
+       power-down current at 0.035 uA at fast_hot with the test state on, but mismatch
+       sample 22 at slow_cold then found no operating point in the acmm bench, so it was
+       taken back.
+     - Datasheet, Test mode; ipd bench (test state off).
    * - T4
      - Without a reset at power-up the flip-flops can hold a state that no command gives,
        such as outp on the pad without the input short.

@@ -76,7 +76,7 @@ IB follows the reference current, so f0 scales with Iref. The ideal f0 at 27 C w
 | 6 | 1.75 | 4.307 |
 | 7 | 2.00 | 4.923 |
 
-The cell is untrimmed, and its -90 degree frequency lies about 9% under the ideal (the f0 ratio in the table below). At tt about half of the deficit comes from the conveyor's current transfer (alpha, 1.75% of the ideal f0) and x resistance (R'x over Rx, 2.76%), and the other half (4.82%) from the amplifier's phase lag, the z-mirror pole and the wiring. Because f0 follows 1/VT, a constant reference current gives an f0 that falls with temperature. A reference proportional to absolute temperature (PTAT) holds the ideal f0 constant.
+The cell is untrimmed, and its -90 degree frequency lies about 9% under the ideal (the f0 ratio in the table below). At tt about half of the deficit comes from the conveyor's current transfer (alpha, 1.75% of the ideal f0) and x resistance (R'x over Rx, 2.76%), and the other half (4.82%) from the amplifier's phase lag, the z-mirror pole and the wiring. The model bench measures these at tt: the amplifier lags the ideal all-pass by 1.6 degrees at code 0 and 2.0 degrees at code 7, about 3% of f0, and the y-to-x and z-copy poles lie 73 and 128 times above f0 at code 3. Because f0 follows 1/VT, a constant reference current gives an f0 that falls with temperature. A reference proportional to absolute temperature (PTAT) holds the ideal f0 constant.
 
 ## Electrical characteristics
 
@@ -193,7 +193,7 @@ In input short the internal inputs are tied to VDD/2 and the input pins are disc
 
 The wait in step 4 is needed because the short moves the core's input common mode from the pins' level to the divider's VDD/2 (about 25 mV at 3.3 V), and the offset servo then takes about 0.6 ms to null what that does to the loop offset. Step 5 changes only the multiplexer. Read the pad with a high-impedance meter. The offset bench runs steps 2, 4, 5 and 6 with a meter of 1 GOhm and 2 pF: the key and 81 start at 0.1 us, outp is read at 1.99 ms, 82 starts at 2 ms and outn is read at 2.008 ms. The ibmon bench runs step 3 at code 7, with the key and 84 from 0.1 us and the current read from 4 to 5 us.
 
-The bias monitor of step 3 reads within 0.24% of IB over the corners at code 7. Send 80 to leave the test mode and keep tmctl unlocked, or any other word to leave it and lock tmctl. Power-down turns the input short and the test bus off even while a test state is set, so the power-down current holds in every state.
+The bias monitor of step 3 reads within 0.24% of IB over the corners at code 7. Send 80 to leave the test mode and keep tmctl unlocked, or any other word to leave it and lock tmctl. Leave the test mode (80) before you power the cell down. The input short's divider draws 7 to 18 uA while tm_short is set, and pd does not turn it off, so the power-down current of the table holds only with the test mode off.
 
 ## Using the model
 
@@ -208,7 +208,7 @@ The real-number model `palm_phase_model` (model/palm_phase.sv) runs in Icarus Ve
 | tm_short | input | logic | input short |
 | atb_en | input | logic | test bus on |
 | atb_sel[1:0] | input | logic | 00 outp, 01 outn, 10 ibmon |
-| atb_v | output | real, V | outp or outn on the pad in input short, 0 otherwise |
+| atb_v | output | real, V | outp or outn while the test bus shows an output (atb_en with atb_sel 00 or 01), 0 otherwise |
 | atb_i | output | real, A | IB of the present code sunk by the pad in bias monitor, 0 otherwise |
 | atb_driven | output | logic | 1 when the multiplexer drives the pad |
 
@@ -241,10 +241,10 @@ palm_phase_model phase_cell (
 );
 ```
 
-Compile it with your testbench and run it with the parameter file:
+The model bench writes such a file for each corner from simulations of the drawn conveyor pair, op-amp and capacitor pair and of the bias DAC, and `make model-params` leaves the one for tt in build/model.tt/spec/model/tt/model.params. Compile the model with your testbench and run it with the parameter file:
 
     iverilog -g2012 -o build/chip.vvp model/palm_phase.sv tb_chip.sv
-    vvp build/chip.vvp +params=palm_phase.params
+    vvp build/chip.vvp +params=build/model.tt/spec/model/tt/model.params
 
 The file's figures hold at its own temp_c and iref_a. To run the model at another temperature or reference, add `+temp_c=C` or `+iref_a=A`, and IB, VT and the poles are scaled to them. The model advances at a fixed step, set by the module parameter `time_step` (0.25 ns by default).
 

@@ -94,3 +94,5 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 **Model bench at fast_hot spent minutes on one operating point.** At code 1 the whole-cell operating point failed gmin and source stepping and fell back to a transient start, where the tune bench solves the same circuit in seconds. The only difference was the order of the cells in the netlist; the bench now lists its blocks in the order that signoff writes for the plain decks.
 
 **Droop bench still stalls at fast_hot.** The servo droop (a stretch row) is not measured: the bench stops at 22.95 us, the wake after its short power-down, with timestep too small at the P x follower. `.option chgtol=1e-16`, which carried the tran bench through its first wake, did not help here, and a 10 ns step limit over the 10 ms power-down would cost some 200,000 steps.
+
+**Power-down left the input short's divider on.** With a test state set, pd high leaves tm_short set and the divider drawing 7 to 18 uA. Forcing the tm_short and atb_en level shifters by the cell's power-down (pdi) instead of okb held the current at 0.035 uA at fast_hot with the test state on, but in the next CI run mismatch sample 22 at slow_cold found no operating point in the acmm bench (gmin and source stepping and the transient start failed), where it had solved before. The change was taken back, and the datasheet asks for 80 before power-down.
