@@ -29,7 +29,7 @@ This is the third release. Every block is hand-written SPICE on the kit's device
 
 ## Results
 
-The figures below come from one CI run (`.ci/run` on a clean clone, which calls `make test`, so `signoff run` on signoff/palm_phase.toml and on the three drawn cells' configurations) of the netlists and benches in this commit. Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (Magic, capacitance only) and the schematics of the other blocks, with estimated wire loads between the blocks; the table says "extracted core" for these. signoff's own table calls them "met on the schematic", because palm_phase itself is not drawn. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives and HBT) and fast_hot (ff, 3.6 V, 85 C, bcs).
+The figures below come from one CI run (`.ci/run` on a clean clone, which calls `make test`, so `signoff run` on signoff/palm_phase.toml and on the three drawn cells' configurations) of the netlists and benches of commit 04f1233; the commit after it brings only the README and the datasheet up to date with that run. Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (Magic, capacitance only) and the schematics of the other blocks, with estimated wire loads between the blocks; the table says "extracted core" for these. signoff's own table calls them "met on the schematic", because palm_phase itself is not drawn. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives and HBT) and fast_hot (ff, 3.6 V, 85 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from one CI run (`.ci/run` on a clean clone, which calls 
 | wake-up to 0.5 dB and 3 degrees | at most 5 us | | 3.29 us | | extracted core |
 | power-down current | at most 0.3 uA | | | 0.033 uA | extracted core |
 | offset, mean and 3 sigma of 30 samples, code 3, test mode entered through tmctl | within 15 mV | -4.14 to +3.44 mV | | | extracted core, tmctl in Icarus |
-| offset, mean and 3 sigma of 30 samples, codes 0 and 7 (project rows) | within 15 mV | -4.14 to +3.45 mV | | | extracted core |
+| offset, mean and 3 sigma of 30 samples, codes 0 and 7 (project rows) | within 15 mV | -4.14 to +3.45 mV, -4.14 to +3.44 mV | | | extracted core |
 | supply current, top code | at most 2.5 mA | 1.84 mA | | | extracted core |
 | largest HBT Vce, ramp, power-down and signal | at most 1.5 V | 1.29 V | 1.24 V | 1.36 V | extracted core |
 | HBT Vce in steady state (project rows) | 0.4 to 1.2 V | 0.61 to 0.71 V | 0.41 to 0.77 V | 0.55 to 0.92 V | schematic conveyor (cccii bench) |
@@ -53,8 +53,8 @@ The figures below come from one CI run (`.ci/run` on a clean clone, which calls 
 | bad starts: a plain start, each summing node forced low and high, a supply ramp | 0 | 0 of 6 | 0 of 6 | 0 of 6 | extracted core |
 | bad starts: each summing node guessed low and high, 30 samples (project row) | 0 | 0 of 150 | | | extracted core |
 | DC of vod 10 us after the first wake (project row) | within 5 mV | -73.9 mV | -61.5 mV | -89.3 mV | extracted core; unmet, pending |
-| bias-monitor error, monitor entered through tmctl (stretch) | at most 3% | 0.068% | | | extracted core, tmctl in Icarus |
-| model f0 against the transistors, worst of the eight codes | at most 3% | 1.53% | 1.73% | | model and extracted core |
+| bias-monitor error, monitor entered through tmctl (stretch) | at most 3% | 0.068% | 0.037% | 0.25% | extracted core, tmctl in Icarus |
+| model f0 against the transistors, worst of the eight codes | at most 3% | 1.53% | 1.73% | 1.60% | model and extracted core |
 | tmctl bench failures around the model | 0 | 0 of 50 checks | | | RTL and model, Icarus |
 | tmctl outputs unknown after reset | 0 | 0 | | | RTL, Icarus |
 | routing, DRC and antenna violations of the routed tmctl | 0 | 0 | | | routed tmctl |
@@ -114,7 +114,7 @@ You need ngspice 45 with its Icarus bridge for d_cosim, the IHP SG13G2 kit under
 | command | what it does |
 |---|---|
 | `make sim` | the main job: the whole cell at tt through `signoff sim`, f0 at each code (tune), THD and supply current |
-| `make test` | the project's own tests, the pending list, the drawn cells (`make layout`, `make rules`), then `signoff run` on the three drawn cells' configurations and on signoff/palm_phase.toml |
+| `make test` | the project's own tests, the pending list, the drawn cells (`make layout`, `make rules`), the co-simulation image (`make cosim`), then `signoff run` on the three drawn cells' configurations and on signoff/palm_phase.toml |
 | `make bench B=NAME C=CORNER` | one bench at one corner (corners tt, slow_cold, fast_hot) |
 | `make cosim` | the tester and tmctl compiled for the co-simulated offset and ibmon benches (build/cosim) |
 | `make model-params` | the model bench at tt, whose parameter file the records use |
@@ -128,7 +128,7 @@ You need ngspice 45 with its Icarus bridge for d_cosim, the IHP SG13G2 kit under
 | `make crossings` | each block's bench at five crossing corners, outside CI; writes doc/crossings.md |
 | `make startup-sweep` | the start-op bench over 30 mismatch samples at every corner, outside CI; writes doc/startup_sweep.md |
 
-CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool (ngspice, signoff, KLayout with its Python module, Magic and Netgen), and runs `make test`. The last whole CI run on a clean clone took 24 minutes (1438 s) of wall time on 8 cores and 159 CPU-minutes, most of it in the whole cell's `signoff run`; the mismatch samples of the offset, start-op and magnitude rows take about half of it. The crossing corners and the start-up sweep over every corner are make targets outside CI because of their run time.
+CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool (ngspice with its Icarus bridge, signoff, KLayout with its Python module, Magic, Netgen, Icarus, Yosys, OpenROAD and the flow scripts), and runs `make test`. The last whole CI run on a clean clone (commit 04f1233, with an empty HOME) took 28 minutes (1670 s) of wall time on 8 cores. The whole cell's `signoff run` took 1540 s of it for the rows and 54 s for the four planted faults; the mismatch samples of the start-op, start-up, offset and magnitude rows take about half of it. The crossing corners and the start-up sweep over every corner are make targets outside CI because of their run time.
 
 ## Layout of the repository
 

@@ -80,7 +80,7 @@ The cell is untrimmed, and its -90 degree frequency lies about 9% under the idea
 
 ## Electrical characteristics
 
-The figures come from the CI run recorded in the Results section of the palm-phase README, which ran the netlists and benches of the commit that carries that README. Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (capacitance only), the schematics of the other blocks and estimated wire loads between the blocks, and the table says "extracted core" for these. The bench that gives each figure is named in the last column. Typical is the tt corner, and minimum and maximum are taken over the three corners unless the conditions name fewer. The limit is the sign-off limit of the row.
+The figures come from the CI run recorded in the Results section of the palm-phase README, on commit 04f1233. Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (capacitance only), the schematics of the other blocks and estimated wire loads between the blocks, and the table says "extracted core" for these. The bench that gives each figure is named in the last column. Typical is the tt corner, and minimum and maximum are taken over the three corners unless the conditions name fewer. The limit is the sign-off limit of the row.
 
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
@@ -93,12 +93,13 @@ The figures come from the CI run recorded in the Results section of the palm-pha
 | magnitude error, f0/20 to 3*f0 | code 7 | 0.58 | 0.65 | 0.68 | dB | at most 1 | extracted core, ac bench |
 | magnitude error, f0/20 to 3*f0 | code 3, slow_cold, 30 mismatch samples | 0.55 | | 0.61 | dB | at most 1 | extracted core, acmm bench |
 | THD | code 7, 10 mV peak at f0 | 0.24 | 0.24 | 0.37 | % | at most 1.5 | extracted core, thd bench |
-| output offset | input short, codes 0, 3 and 7, tt, 30 mismatch samples, mean and 3 sigma | -4.14 | | +3.45 | mV | within 15 | extracted core, offset bench |
+| output offset | input short entered through tmctl, code 3, tt, 30 mismatch samples, mean and 3 sigma | -4.14 | | +3.44 | mV | within 15 | extracted core and tmctl, offset bench |
+| output offset | input short, codes 0 and 7, tt, 30 mismatch samples, mean and 3 sigma | -4.14 | | +3.45 | mV | within 15 | extracted core, offcodes bench |
 | DC of vod 10 us after the first wake | code 3, after a supply ramp | -89.3 | -73.9 | -61.5 | mV | within 5, not met | extracted core, tran bench |
 | supply current | code 7, vdd and dvdd, tt | | 1.84 | | mA | at most 2.5 | extracted core, idd bench |
 | power-down current | vdd and dvdd, iref on, fast_hot | | | 0.033 | uA | at most 0.3 | extracted core, ipd bench |
 | wake-up time | to within 0.5 dB and 3 degrees, code 3, tone at f0, slow_cold | | | 3.29 | us | at most 5 | extracted core, wake bench |
-| bias-monitor error | code 7, pad at VDD/2 | 0.033 | 0.063 | 0.24 | % | at most 3 | extracted core, ibmon bench |
+| bias-monitor error | code 7, pad at VDD/2, monitor entered through tmctl | 0.037 | 0.068 | 0.25 | % | at most 3 | extracted core and tmctl, ibmon bench |
 | f0 error over temperature | code 3, PTAT reference, tt process, against the 27 C ideal | 8.1 at -20 C | 9.1 at 27 C | not measured at 85 C | % | at most 5, not met | extracted core, f0temp bench |
 | differential loop phase margin | codes 0 and 7 | 73.3 | 74.1 | 75.5 | deg | at least 55 | extracted core, stab bench |
 | common-mode loop phase margin | codes 0 and 7 | 65.1 | 74.8 | 82.9 | deg | at least 45 | extracted core, stab bench |
@@ -107,9 +108,11 @@ The figures come from the CI run recorded in the Results section of the palm-pha
 | HBT Vce in steady state | codes 0, 3 and 7 | 0.41 | | 0.92 | V | 0.4 to 1.2 | schematic conveyor, cccii bench |
 | starts that miss the normal state | plain start, each summing node forced low and high, supply ramp | | 0 of 6 | | | 0 | extracted core, startup bench |
 | starts that miss the normal state | each summing node guessed low and high, tt, 30 mismatch samples | | 0 of 150 | | | 0 | extracted core, startops bench |
-| model against transistors, f0 | every code | see the README | | | % | at most 3 | model, model bench |
-| test-mode controller | logic bench failures, outputs unknown after reset | see the README | | | | 0 | logic, logic bench |
-| test-mode controller | routing, DRC and antenna violations, setup and hold slack | see the README | | | | 0, at least 0 ns | routed controller, flow |
+| model against transistors, f0 | worst of the eight codes | 1.53 | 1.53 | 1.73 | % | at most 3 | model and extracted core, model bench |
+| test-mode controller | failed checks of the bench around the model (50 checks) | | 0 | | | 0 | RTL and model in Icarus, logic bench |
+| test-mode controller | outputs unknown after reset | | 0 | | | 0 | RTL in Icarus, logic bench |
+| test-mode controller | routing, DRC and antenna violations | | 0 | | | 0 | routed controller, flow |
+| test-mode controller | worst setup and hold slack, slow and fast Liberty, 5% derate | | 8.81 and 0.112 | | ns | at least 0 | routed controller, flow |
 
 Two rows are not met in this release. The DC of vod 10 us after the first wake is the servo's residue after the wake's output excursion (see Power-down and wake-up). The f0 error over temperature is mostly the untrimmed f0 deficit, which the figure includes, and the run at 85 C finds no operating point.
 
