@@ -79,11 +79,9 @@ proc crossings::fail {message} {
 }
 
 proc crossings::read_text {path} {
-    if {[catch {open $path r} channel]} {
+    if {[catch {measure::read_text $path} text]} {
         fail "cannot read $path"
     }
-    set text [read $channel]
-    close $channel
     return $text
 }
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Datasheet curves
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config doc/curves.toml
@@ -15,20 +17,14 @@ proc datasheet::fail {message} {
     error "datasheet: $message"
 }
 
-# check that a word is a finite number; string is double also takes nan and inf
-proc datasheet::finite {word} {
-    expr {[string is double -strict $word] && ![string match -nocase *nan* $word] && ![string match -nocase *inf* $word]}
-}
-
 # read a wrdata file of the given vectors into rows {scale value ...}
 # wrdata writes the scale in front of every vector. Each copy must equal the
 # first, and the scale must rise, so that a file cut or pasted together fails.
 proc datasheet::read_wrdata {path vectors min_rows} {
-    if {[catch {open $path r} channel]} {
+    if {[catch {measure::read_text $path} text]} {
         fail "cannot read $path"
     }
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split $text "\n"]
 
     set columns [expr {2 * $vectors}]
     set rows {}
@@ -41,7 +37,7 @@ proc datasheet::read_wrdata {path vectors min_rows} {
             fail "$path line $number: [llength $words] columns, expected $columns"
         }
         foreach word $words {
-            if {![finite $word]} {
+            if {![measure::finite $word]} {
                 fail "$path line $number: not a number: $word"
             }
         }
@@ -85,11 +81,10 @@ proc datasheet::read_f0_table {path} {
 
 # read the THD section of the model's records into its parameter file and rows {mV %}
 proc datasheet::read_thd_record {path} {
-    if {[catch {open $path r} channel]} {
+    if {[catch {measure::read_text $path} text]} {
         fail "cannot read $path"
     }
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split $text "\n"]
 
     # find the section and its parameter file
     set start [lsearch -exact $lines "## THD against amplitude"]
@@ -132,7 +127,7 @@ proc datasheet::read_thd_record {path} {
         if {[regexp {^[-| ]+$} $line]} continue
         set amplitude [lindex $cells $amplitude_column]
         set thd [lindex $cells $thd_column]
-        if {![finite $amplitude] || ![finite $thd]} {
+        if {![measure::finite $amplitude] || ![measure::finite $thd]} {
             fail "$path line [expr {$number + 1}]: not a number: $line"
         }
         if {$amplitude <= 0 || $thd <= 0} {

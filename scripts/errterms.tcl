@@ -18,15 +18,14 @@ proc fail {message} {
 proc read_figures {paths} {
     set figures [dict create]
     foreach path $paths {
-        if {[catch {open $path r} channel]} {
+        if {[catch {measure::read_text $path} text]} {
             fail "cannot read $path"
         }
-        foreach line [split [read $channel] "\n"] {
+        foreach line [split $text "\n"] {
             if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
                 dict set figures [string tolower $name] $value
             }
         }
-        close $channel
     }
     return $figures
 }

@@ -2,6 +2,7 @@
 # tmctl reset test and logic bench in Icarus
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
 
 # read the one line NAME = N of a log
 proc read_figure {text name} {
@@ -59,7 +60,7 @@ proc compile {folder name sources} {
     set log [file join $folder $name.compile.log]
     file delete -force $image
     if {[catch {exec iverilog -g2012 -o $image {*}$sources >& $log}]} {
-        puts [read_file $log]
+        puts [measure::read_text $log]
         error "iverilog failed (log $log)"
     }
     if {![file exists $image]} {
@@ -73,7 +74,7 @@ proc simulate {folder name image args} {
     puts "running $name"
     set log [file join $folder $name.log]
     set failed [catch {exec vvp -n $image {*}$args >& $log}]
-    set text [read_file $log]
+    set text [measure::read_text $log]
     foreach line [split $text \n] {
         if {[string trim $line] ne "" && ![regexp {^\s*(failures|x_outputs)\s*=} $line]} {
             puts "  $line"
@@ -85,12 +86,6 @@ proc simulate {folder name image args} {
     return $text
 }
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc main {} {
     global root env

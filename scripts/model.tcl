@@ -96,9 +96,7 @@ proc model::simulate {dir name body} {
 
     puts "model: running $name"
     set status [catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$deck' > '$log' 2>&1"} message]
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $log]
     if {$status} {
         fail "ngspice failed on $name ($message); see $log"
     }

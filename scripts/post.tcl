@@ -4,11 +4,9 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc read_file {path} {
-    if {[catch {open $path r} channel]} {
+    if {[catch {measure::read_text $path} text]} {
         error "post: cannot read $path"
     }
-    set text [read $channel]
-    close $channel
     return $text
 }
 
