@@ -6,6 +6,12 @@ Vip sip 0 {vdd/2}
 Vin sin 0 {vdd/2}
 * power-down from 2 us for tpd
 Vpd pds 0 pwl(0 0 2u 0 2.001u {dvdd} {2u+tpd} {dvdd} {2.001u+tpd} 0)
+* Time points every 5 ns through the first 3 us of the wake, when both outputs
+* sit near vdd: with the 1 us step limit alone, the step grown over the
+* power-down overshoots there and the P x follower stops the run (timestep too
+* small at fast_hot). The source drives only its own resistor.
+Vstep steps 0 pulse(0 1 {2u+tpd-50n} 5n 5n 5n 20n 153)
+Rstep steps 0 1meg
 
 .control
 * run a short and a long power-down, each from the servo's settled operating point

@@ -93,6 +93,6 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Model bench at fast_hot spent minutes on one operating point.** At code 1 the whole-cell operating point failed gmin and source stepping and fell back to a transient start, where the tune bench solves the same circuit in seconds. The only difference was the order of the cells in the netlist; the bench now lists its blocks in the order that signoff writes for the plain decks.
 
-**Droop bench still stalls at fast_hot.** The servo droop (a stretch row) is not measured: the bench stops at 22.95 us, the wake after its short power-down, with timestep too small at the P x follower. `.option chgtol=1e-16`, which carried the tran bench through its first wake, did not help here, and a 10 ns step limit over the 10 ms power-down would cost some 200,000 steps.
+**Droop bench stalled at fast_hot.** Symptom: both power-downs of the bench stopped about 0.1 us after their wake (22.11 us and 10.0021 ms) with timestep too small at the P x follower, so the servo droop (a stretch row) was not measured; `.option chgtol=1e-16`, which carried the tran bench through its first wake, did not help. Cause: over the power-down the step grows to the 1 us limit, and the first steps after pd falls are too long for the 2 to 3 us in which both outputs rise to vdd; the wake bench, stepped at 5 ns, passes the same wake. Fix: a pulse source on its own resistor puts a time point every 5 ns from 50 ns before each wake to 3 us after it, so only the wake is stepped finely. Run on the short case alone at fast_hot, a 10 ns step limit over the whole run, explicit 5 ns points and the pulse source gave the same output 10 us after the wake (-89.282, -89.284 and -89.283 mV). The bench now reads a drift of -0.070 mV/s against 15 mV/s (signoff sim, droop bench, fast_hot, on 5ec3641 with the pulse source). The integrator sat at 1.800 V at both reading times, because the preset holds it at its balance point in power-down; the figure is what is left of the wake's own shift, the same -88.25 mV after 20 us and 10 ms of power-down.
 
 **Power-down left the input short's divider on.** With a test state set, pd high leaves tm_short set and the divider drawing 7 to 18 uA. Forcing the tm_short and atb_en level shifters by the cell's power-down (pdi) instead of okb held the current at 0.035 uA at fast_hot with the test state on, but in the next CI run mismatch sample 22 at slow_cold found no operating point in the acmm bench (gmin and source stepping and the transient start failed), where it had solved before. The change was taken back, and the datasheet asks for 80 before power-down.
