@@ -96,6 +96,7 @@ The figures come from the CI run recorded in the Results section of the palm-pha
 | output offset | input short entered through tmctl, code 3, tt, 30 mismatch samples, mean and 3 sigma | -4.14 | | +3.44 | mV | within 15 | extracted core and tmctl, offset bench |
 | output offset | input short, codes 0 and 7, tt, 30 mismatch samples, mean and 3 sigma | -4.14 | | +3.45 | mV | within 15 | extracted core, offcodes bench |
 | DC of vod 10 us after the first wake | code 3, after a supply ramp | -89.3 | -73.9 | -61.5 | mV | within 5, not met | extracted core, tran bench |
+| offset drift over a power-down | code 3, 10 ms against 20 us of power-down, fast_hot | | | -0.070 | mV/s | within 15 | extracted core, droop bench |
 | supply current | code 7, vdd and dvdd, tt | | 1.84 | | mA | at most 2.5 | extracted core, idd bench |
 | power-down current | vdd and dvdd, iref on, fast_hot | | | 0.033 | uA | at most 0.3 | extracted core, ipd bench |
 | wake-up time | to within 0.5 dB and 3 degrees, code 3, tone at f0, slow_cold | | | 3.29 | us | at most 5 | extracted core, wake bench |
@@ -144,7 +145,7 @@ The drawn core is shown below: the capacitor pair, the conveyor pair and the op-
 
 Drive pd high to power the cell down. The current from vdd and dvdd together falls to at most 0.033 uA (fast_hot), while the reference current keeps flowing into iref, because a switch that opened the pin would let the reference source drive it to a rail. In power-down each output and summing node is held at its own input pin, so the outputs follow the inputs and the next stage sees a defined level.
 
-When pd falls, the cell reaches its steady gain and phase (within 0.5 dB and 3 degrees) within 3.29 us at slow_cold, 3.0 V and -20 C. For the first 2 to 3 us both outputs rise close to vdd in common mode while the amplifier's bias settles, so the next stage must tolerate its inputs near vdd for that time. The excursion pulls the offset servo's integrator away from its balance point, so 10 us after a wake the differential output still carries a DC of -62 to -89 mV over the corners, which the servo nulls over some hundred microseconds. If your demodulator is sensitive to DC, wait that long after a wake or block DC ahead of it.
+When pd falls, the cell reaches its steady gain and phase (within 0.5 dB and 3 degrees) within 3.29 us at slow_cold, 3.0 V and -20 C. For the first 2 to 3 us both outputs rise close to vdd in common mode while the amplifier's bias settles, so the next stage must tolerate its inputs near vdd for that time. The excursion pulls the offset servo's integrator away from its balance point, so 10 us after a wake the differential output still carries a DC of -62 to -89 mV over the corners, which the servo nulls over some hundred microseconds. If your demodulator is sensitive to DC, wait that long after a wake or block DC ahead of it. The length of the power-down does not add to this: the servo's integrator is held at its balance point while pd is high, and 10 us after the wake the output differs by -0.070 mV per second of power-down between a 20 us and a 10 ms power-down at fast_hot, where leakage is largest.
 
 The picture shows a release at slow_cold with a 10 mV peak tone at f0 on the input.
 
