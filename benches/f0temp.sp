@@ -6,6 +6,12 @@ Vip sip 0 dc {vdd/2} ac 0.5
 Vin sin 0 dc {vdd/2} ac -0.5
 Vpd pds 0 0
 
+* At 85 C on the typical process, with the default DC iteration limit of 100,
+* the operating point failed gmin and source stepping and the transient start;
+* with 1000, true gmin stepping completes on the state that a temperature sweep
+* from 27 C reaches (design notes, Model).
+.option itl1=1000
+
 .control
 op
 * IB that the PTAT reference asks for at this temperature

@@ -60,7 +60,7 @@ The figures below come from one CI run (`.ci/run` on a clean clone, which calls 
 | routing, DRC and antenna violations of the routed tmctl | 0 | 0 | | | routed tmctl |
 | worst setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 8.81 and 0.112 ns | | | routed tmctl |
 | offset drift over a 10 ms power-down, per second (stretch) | within 15 mV/s | | | -0.070 mV/s | extracted core |
-| f0 over temperature, PTAT reference (stretch) | at most 5% | 8.1% (-20 C), 9.1% (27 C), not measured at 85 C | | | extracted core; unmet, pending |
+| f0 over temperature, PTAT reference (stretch) | at most 5% | 8.1% (-20 C), 9.1% (27 C), 10.4% (85 C) | | | extracted core; unmet, pending |
 | f0 ratio, 3 sigma of 30 samples (stretch) | 0.80 to 1.05 | 0.870 to 0.956 | | | extracted core |
 
 The drawn cells alone, each in its own configuration of kind analog, from the same CI run:
@@ -152,4 +152,4 @@ Only SIGNOFF PASS signs the cell off; this release ends with SIGNOFF OPEN. signo
 
 - the project row for the DC of vod 10 us after the first wake, where the wake's output excursion disturbs the servo (design notes, Whole cell);
 - one start at slow_cold in the start-up sweep outside CI that finds no operating point;
-- the stretch row f0 over temperature, whose operating point at 85 C does not converge.
+- the stretch row f0 over temperature, 10.4% at worst against 5%, most of it the untrimmed f0 ratio.

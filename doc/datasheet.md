@@ -101,7 +101,7 @@ The figures come from the CI run recorded in the Results section of the palm-pha
 | power-down current | vdd and dvdd, iref on, fast_hot | | | 0.033 | uA | at most 0.3 | extracted core, ipd bench |
 | wake-up time | to within 0.5 dB and 3 degrees, code 3, tone at f0, slow_cold | | | 3.29 | us | at most 5 | extracted core, wake bench |
 | bias-monitor error | code 7, pad at VDD/2, monitor entered through tmctl | 0.037 | 0.068 | 0.25 | % | at most 3 | extracted core and tmctl, ibmon bench |
-| f0 error over temperature | code 3, PTAT reference, tt process, against the 27 C ideal | 8.1 at -20 C | 9.1 at 27 C | not measured at 85 C | % | at most 5, not met | extracted core, f0temp bench |
+| f0 error over temperature | code 3, PTAT reference, tt process, against the 27 C ideal | 8.1 at -20 C | 9.1 at 27 C | 10.4 at 85 C | % | at most 5, not met | extracted core, f0temp bench |
 | differential loop phase margin | codes 0 and 7 | 73.3 | 74.1 | 75.5 | deg | at least 55 | extracted core, stab bench |
 | common-mode loop phase margin | codes 0 and 7 | 65.1 | 74.8 | 82.9 | deg | at least 45 | extracted core, stab bench |
 | servo loop phase margin | codes 0 and 7 | 87.9 | 88.2 | 88.4 | deg | at least 45 | extracted core, stab bench |
@@ -115,7 +115,7 @@ The figures come from the CI run recorded in the Results section of the palm-pha
 | test-mode controller | routing, DRC and antenna violations | | 0 | | | 0 | routed controller, flow |
 | test-mode controller | worst setup and hold slack, slow and fast Liberty, 5% derate | | 8.81 and 0.112 | | ns | at least 0 | routed controller, flow |
 
-Two rows are not met in this release. The DC of vod 10 us after the first wake is the servo's residue after the wake's output excursion (see Power-down and wake-up). The f0 error over temperature is mostly the untrimmed f0 deficit, which the figure includes, and the run at 85 C finds no operating point.
+Two rows are not met in this release. The DC of vod 10 us after the first wake is the servo's residue after the wake's output excursion (see Power-down and wake-up). The f0 error over temperature is mostly the untrimmed f0 deficit, which the figure includes: f0 itself moves by -1.0 and +1.5% from its 27 C value over -20 to 85 C.
 
 ## Typical curves
 

@@ -41,7 +41,7 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Transient stalled where the pd hold released.** With self-heating off and a 1 MOhm, 0.22 pF hold delay in dvddok, the fast_hot tran run stalled at 7.29 us, as the held copy of okb fell, again naming the input follower. Grounding the HBT thermal node through the 5-terminal device did not help; a 100 kOhm, 2.2 pF delay of the same length got past that edge, and is in the cell. The same run later stalled at other edges (above).
 
-**f0 stretch row over temperature missed.** f0temp prints 7.4 to 9.9% against the 27 C ideal. Most of it is the untrimmed f0 ratio of 0.915, which the same figure includes; the spread over -20 to 85 C is 2.5 points. On the extracted core the run at 85 C finds no operating point (gmin and source stepping and the transient start all fail), because the starting guesses follow the corners' supplies and have no term for temperature at 3.3 V; -20 and 27 C read 8.1 and 9.1%.
+**f0 stretch row over temperature missed.** f0temp prints 7.4 to 9.9% against the 27 C ideal. Most of it is the untrimmed f0 ratio of 0.915, which the same figure includes; the spread over -20 to 85 C is 2.5 points. On the extracted core the run at 85 C found no operating point (gmin and source stepping and the transient start all failed); -20 and 27 C read 8.1 and 9.1%. See "f0temp found no operating point at 85 C" under Model.
 
 ## Conveyor (cccii)
 
@@ -94,5 +94,7 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 **Model bench at fast_hot spent minutes on one operating point.** At code 1 the whole-cell operating point failed gmin and source stepping and fell back to a transient start, where the tune bench solves the same circuit in seconds. The only difference was the order of the cells in the netlist; the bench now lists its blocks in the order that signoff writes for the plain decks.
 
 **Droop bench stalled at fast_hot.** Symptom: both power-downs of the bench stopped about 0.1 us after their wake (22.11 us and 10.0021 ms) with timestep too small at the P x follower, so the servo droop (a stretch row) was not measured; `.option chgtol=1e-16`, which carried the tran bench through its first wake, did not help. Cause: over the power-down the step grows to the 1 us limit, and the first steps after pd falls are too long for the 2 to 3 us in which both outputs rise to vdd; the wake bench, stepped at 5 ns, passes the same wake. Fix: a pulse source on its own resistor puts a time point every 5 ns from 50 ns before each wake to 3 us after it, so only the wake is stepped finely. Run on the short case alone at fast_hot, a 10 ns step limit over the whole run, explicit 5 ns points and the pulse source gave the same output 10 us after the wake (-89.282, -89.284 and -89.283 mV). The bench now reads a drift of -0.070 mV/s against 15 mV/s (signoff sim, droop bench, fast_hot, on 5ec3641 with the pulse source). The integrator sat at 1.800 V at both reading times, because the preset holds it at its balance point in power-down; the figure is what is left of the wake's own shift, the same -88.25 mV after 20 us and 10 ms of power-down.
+
+**f0temp found no operating point at 85 C.** Symptom: at tt, 85 C the f0temp bench failed gmin and source stepping and the transient start, so the stretch row had no figure at 85 C. Cause, as far as the runs show: the operating point at 85 C on the typical process needs more than the default 100 DC iterations; the state exists, since a DC sweep of temperature from 27 to 85 C reaches it in 5 s, and an op at 85 C solved when its starting guesses were that sweep's end point (true gmin stepping). An op that stepped the temperature by 15 C and solved again failed from 70 C, because each op starts afresh; more gmin steps (gminsteps=100) or more source steps (srcsteps=100) failed too. Fix: `.option itl1=1000` in the f0temp bench. At 85 C true gmin stepping then completes on the sweep's state (outp 1.649712 V, the N summing node 1.657815 V in both), and -20 and 27 C read as before, 8.0962 and 9.1269% (signoff sim, f0temp bench, tt, on 77dc565 with the option). 85 C reads 10.44%: f0 falls 1.5% from 27 to 85 C, and the rest is the untrimmed f0 ratio.
 
 **Power-down left the input short's divider on.** With a test state set, pd high leaves tm_short set and the divider drawing 7 to 18 uA. Forcing the tm_short and atb_en level shifters by the cell's power-down (pdi) instead of okb held the current at 0.035 uA at fast_hot with the test state on, but in the next CI run mismatch sample 22 at slow_cold found no operating point in the acmm bench (gmin and source stepping and the transient start failed), where it had solved before. The change was taken back, and the datasheet asks for 80 before power-down.
