@@ -115,7 +115,7 @@ The figures come from the CI run recorded in the Results section of the palm-pha
 | test-mode controller | routing, DRC and antenna violations | | 0 | | | 0 | routed controller, flow |
 | test-mode controller | worst setup and hold slack, slow and fast Liberty, 5% derate | | 8.81 and 0.112 | | ns | at least 0 | routed controller, flow |
 
-Two rows are not met in this release. The DC of vod 10 us after the first wake is the servo's residue after the wake's output excursion (see Power-down and wake-up). The f0 error over temperature is mostly the untrimmed f0 deficit, which the figure includes: f0 itself moves by -1.0 and +1.5% from its 27 C value over -20 to 85 C.
+Two rows are not met in this release. The DC of vod 10 us after the first wake is the servo's residue after the wake's output excursion (see Power-down and wake-up). The f0 error over temperature is mostly the untrimmed f0 deficit, which the figure includes: f0 itself is 1.2% above its 27 C value at -20 C and 1.5% below it at 85 C.
 
 ## Typical curves
 
