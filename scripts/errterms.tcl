@@ -31,14 +31,10 @@ proc read_figures {paths} {
 }
 
 proc figure {figures name} {
-    if {![dict exists $figures $name]} {
-        fail "figure $name is missing"
+    if {[catch {measure::figure $figures $name} value]} {
+        fail $value
     }
-    set value [dict get $figures $name]
-    if {![measure::finite $value]} {
-        fail "figure $name is not a number: $value"
-    }
-    return [expr {double($value)}]
+    return $value
 }
 
 # Eq. (10), (13) and (15) of the reference paper, Section 3. Eq. (15) gives the

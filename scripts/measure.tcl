@@ -20,6 +20,18 @@ proc measure::read_text {path} {
     return $text
 }
 
+# the number a dict of figures holds under name; an error if it is missing or not a finite number
+proc measure::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "figure $name is missing"
+    }
+    set value [dict get $figures $name]
+    if {![finite $value]} {
+        error "figure $name is not a number: $value"
+    }
+    return [expr {double($value)}]
+}
+
 # least squares: the coefficients of the columns of basis (one row a sample) that fit values
 proc measure::least_squares {basis values} {
     set n [llength $basis]

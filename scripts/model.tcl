@@ -25,16 +25,7 @@ proc model::figures {text} {
     return $figures
 }
 
-proc model::figure {figures name} {
-    if {![dict exists $figures $name]} {
-        error "figure $name is missing"
-    }
-    set value [dict get $figures $name]
-    if {![measure::finite $value]} {
-        error "figure $name is not a number: $value"
-    }
-    return [expr {double($value)}]
-}
+interp alias {} model::figure {} measure::figure
 
 # lines of an ngspice log that void a run
 proc model::log_errors {text} {

@@ -180,5 +180,18 @@ test least-squares-lengths {more values than rows is an error} -body {
     measure::least_squares {{1.0 0.0} {1.0 1.0}} {1.0 2.0 3.0}
 } -returnCodes error -match glob -result {*2 rows and 3 values*}
 
+# one figure out of a dict of figures
+test figure-value {a figure is read as the number it holds} -body {
+    measure::figure [dict create f0 2.5e6 g -3] g
+} -result -3.0
+
+test figure-missing {a figure the dict does not hold fails} -body {
+    measure::figure [dict create f0 2.5e6] g
+} -returnCodes error -result {figure g is missing}
+
+test figure-garbled {a figure that is not a finite number fails} -body {
+    measure::figure [dict create f0 nan] f0
+} -returnCodes error -result {figure f0 is not a number: nan}
+
 cleanupTests
 exit [expr {$failed > 0}]
