@@ -32,7 +32,7 @@ Each entry is a design failure met while building the cell: what was seen, why, 
 
 **Power-down current of 1.5 uA from the spare pair's level.** A pull-down on vsp for power-down drew current from the level divider, which runs from the S tail through rhigh. Only the lift's bias (vlift) is pulled down now; the divider carries nothing with the tails off.
 
-**No operating point from a low guess in one slow_cold sample.** The start-up sweep (`make startup-sweep`) found every start of 30 samples in the normal state at tt and fast_hot, but at slow_cold sample 22 found no operating point at all from the N summing node guessed at 0.1 V: gmin stepping, source stepping and ngspice's transient start all failed. The same sample's plain start and its other three guesses end in the normal state. Not resolved; it is a failure to solve, not a second state that was found.
+**No operating point from a low guess in one slow_cold sample.** The start-up sweep (`make startup-sweep`) found every start of 30 samples in the normal state at tt and fast_hot, but at slow_cold sample 22 found no operating point at all from the N summing node guessed at 0.1 V: gmin stepping, source stepping and ngspice's transient start all failed. The same sample's plain start and its other three guesses end in the normal state. Not resolved; it is a failure to solve, not a second state that was found. A DC iteration limit of 1000 (`.option itl1=1000`), which let f0temp solve at 85 C, did not help: with it the start-op bench at slow_cold (signoff sim, on 79c5a3a with the option) failed the same start of sample 22 the same way, so the option was not kept.
 
 **Operating points that failed or took a minute.** Over 30 mismatch samples at tt, two to five samples found no operating point by Newton, gmin stepping or source stepping, and fell back to ngspice's transient start, whichever of noopiter, gmin at 1e-10, gminsteps, srcsteps or itl1 was tried; the choice that mended one sample broke another. Where they converged, the operating points took 30 to 90 s each in gmin stepping. The guesses now cover every net of the project's own subcircuits (213 nodes), each fitted as a + b*vdd over the operating points at the three corners (`make nodesets`, scripts/nodesets.tcl). Every sample of the f0 bench then solves by Newton from the guesses, and the 30 samples take 15 s of wall time. The guesses must be made again after a change that moves the operating point.
 
