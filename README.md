@@ -29,7 +29,7 @@ This is the third release. Every block is hand-written SPICE on the kit's device
 
 ## Results
 
-The figures below come from one CI run (`.ci/run` on a clean clone, which calls `make test`, so `signoff run` on signoff/palm_phase.toml and on the three drawn cells' configurations) of the netlists and benches of commit 04f1233; the commit after it brings only the README and the datasheet up to date with that run. Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (Magic, capacitance only) and the schematics of the other blocks, with estimated wire loads between the blocks; the table says "extracted core" for these. signoff's own table calls them "met on the schematic", because palm_phase itself is not drawn. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives and HBT) and fast_hot (ff, 3.6 V, 85 C, bcs).
+The figures below come from one CI run (`.ci/run` on a clean clone, which calls `make test`, so `signoff run` on signoff/palm_phase.toml and on the three drawn cells' configurations) of the netlists and benches of commit 8c8482a; the commit after it brings only the README and the datasheet up to date with that run. Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (Magic, capacitance only) and the schematics of the other blocks, with estimated wire loads between the blocks; the table says "extracted core" for these. signoff's own table calls them "met on the schematic", because palm_phase itself is not drawn. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives and HBT) and fast_hot (ff, 3.6 V, 85 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot | from |
 |---|---|---|---|---|---|
@@ -129,7 +129,7 @@ You need ngspice 45 with its Icarus bridge for d_cosim, the IHP SG13G2 kit under
 | `make crossings` | each block's bench at five crossing corners, outside CI; writes doc/crossings.md |
 | `make startup-sweep` | the start-op bench over 30 mismatch samples at every corner, outside CI; writes doc/startup_sweep.md |
 
-CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool (ngspice with its Icarus bridge, signoff, KLayout with its Python module, Magic, Netgen, Icarus, Yosys, OpenROAD and the flow scripts), and runs `make test`. The last whole CI run on a clean clone (commit 04f1233, with an empty HOME) took 28 minutes (1670 s) of wall time on 8 cores. The whole cell's `signoff run` took 1540 s of it for the rows and 54 s for the four planted faults; the mismatch samples of the start-op, start-up, offset and magnitude rows take about half of it. The crossing corners and the start-up sweep over every corner are make targets outside CI because of their run time.
+CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool (ngspice with its Icarus bridge, signoff, KLayout with its Python module, Magic, Netgen, Icarus, Yosys, OpenROAD and the flow scripts), and runs `make test`. The last whole CI run on a clean clone (commit 8c8482a, with an empty HOME) took 27 minutes (1632 s) of wall time on 8 cores. The whole cell's `signoff run` took 1490 s of it for the rows and 57 s for the four planted faults; the mismatch samples of the start-op, start-up, offset and magnitude rows take about half of it. The crossing corners and the start-up sweep over every corner are make targets outside CI because of their run time.
 
 ## Layout of the repository
 

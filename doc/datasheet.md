@@ -80,7 +80,7 @@ The cell is untrimmed, and its -90 degree frequency lies about 9% under the idea
 
 ## Electrical characteristics
 
-The figures come from the CI run recorded in the Results section of the palm-phase README, on commit 04f1233. Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (capacitance only), the schematics of the other blocks and estimated wire loads between the blocks, and the table says "extracted core" for these. The bench that gives each figure is named in the last column. Typical is the tt corner, and minimum and maximum are taken over the three corners unless the conditions name fewer. The limit is the sign-off limit of the row.
+The figures come from the CI run recorded in the Results section of the palm-phase README, on commit 8c8482a. Every whole-cell figure is simulated with the extracted netlists of the drawn conveyor pair, op-amp and capacitor pair (capacitance only), the schematics of the other blocks and estimated wire loads between the blocks, and the table says "extracted core" for these. The bench that gives each figure is named in the last column. Typical is the tt corner, and minimum and maximum are taken over the three corners unless the conditions name fewer. The limit is the sign-off limit of the row.
 
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
