@@ -260,4 +260,9 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - minor
      - The procedure asks for the 1.9 ms that the offset bench waits.
      - offset bench (outp read 1.89 ms after 81, 30 mismatch samples).
-
+   * - U1
+     - Documents gave the ideal f0 as the cell's (8 to 11% high), left power-down input level
+       open (0 V gives Q5 3.04 V Vce).
+     - minor
+     - Both now state the deficit and VDD/2 inputs while pd is high.
+     - Rows ``f0_ratio``, ``tune``.

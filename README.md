@@ -4,7 +4,7 @@ palm-phase is a fully differential first-order all-pass phase cell for IHP SG13G
 
     f0 = 2*IB / (2*pi*VT*C),   C = 5 pF per half,   IB = (code+1)*Iref/8
 
-so with the 2.0 uA reference the eight codes place f0 from 0.62 to 4.9 MHz at 27 C. Each half is a current-controlled current conveyor (CCCII+) whose x-terminal resistance Rx = VT/(2*IB) sets the pole, inside the loop of a fully differential folded-cascode difference amplifier, after "Dual-Output All-Pass Filter Employing Fully-Differential Operational Amplifier and Current-Controlled Current Conveyor" (Biolkova, Kolka, Biolek), Section 2. The outputs have low impedance and follow the input common mode, so cells can be cascaded. Power-down with a fast wake serves duty-cycled chains, and a test mode lets a tester read the offset and the bias current at the ATB pad.
+so with the 2.0 uA reference the eight codes place the ideal f0 from 0.62 to 4.9 MHz at 27 C, and the cell's own -90 degree point lies 8 to 10% below it (the f0 ratio in Results). Each half is a current-controlled current conveyor (CCCII+) whose x-terminal resistance Rx = VT/(2*IB) sets the pole, inside the loop of a fully differential folded-cascode difference amplifier, after "Dual-Output All-Pass Filter Employing Fully-Differential Operational Amplifier and Current-Controlled Current Conveyor" (Biolkova, Kolka, Biolek), Section 2. The outputs have low impedance and follow the input common mode, so cells can be cascaded. Power-down with a fast wake serves duty-cycled chains, and a test mode lets a tester read the offset and the bias current at the ATB pad.
 
 This is the third release. Every block is hand-written SPICE on the kit's devices, and the core's conveyor pair, op-amp and capacitor pair are drawn with the kit's PCells by short scripts, clean in DRC and LVS. Every row of the sign-off runs on their extracted netlists. A real-number SystemVerilog model of the cell (model/) takes its parameters from block simulations at each corner and is held to the transistors on f0. The test-mode controller tmctl (rtl/) unlocks the input-short and bias-monitor states from a serial port; the offset and bias-monitor benches enter those states through it, co-simulated in Icarus, and it goes through the stock OpenROAD flow on the kit's standard cells (flow/). The datasheet (doc/datasheet.md) is written as a user guide.
 
@@ -87,7 +87,7 @@ The three drawn cells come from layout/cpair.py, layout/cccii_pair.py and layout
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | dvdd | supply | 1.08 to 1.32 V | supply of the control inputs' logic side |
-| inp, inn | input | common mode VDD/2 | differential input, 10 mV peak at the THD test |
+| inp, inn | input | common mode VDD/2, also in power-down | differential input, 10 mV peak at the THD test |
 | outp, outn | output | common mode follows the input | differential output, loaded with 1 pF a pin |
 | iref | input | 2.0 uA into the pin | reference current from its own supply; stays on in power-down |
 | code0, code1, code2 | input | dvdd logic | IB = (code+1)*Iref/8 |

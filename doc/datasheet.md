@@ -4,7 +4,7 @@ palm-phase is a fully differential first-order all-pass phase cell for IHP SG13G
 
     f0 = 2*IB / (2*pi*VT*C),   C = 5 pF per half,   IB = (code+1)*Iref/8
 
-A three-bit code sets the bias current IB of the two current conveyors (CCCII+), whose x-terminal resistance VT/(2*IB) sets the pole. With the 2.0 uA reference the eight codes place f0 from 0.62 to 4.9 MHz at 27 C. The conveyors sit inside the loop of a fully differential folded-cascode difference amplifier, after "Dual-Output All-Pass Filter Employing Fully-Differential Operational Amplifier and Current-Controlled Current Conveyor" (Biolkova, Kolka, Biolek), Section 2. The outputs have low impedance and follow the input common mode, so you can cascade cells. An offset servo nulls the differential offset at DC. A power-down input with a fast wake serves duty-cycled chains, and a test mode lets a tester read the offset and the bias current at the ATB pad.
+A three-bit code sets the bias current IB of the two current conveyors (CCCII+), whose x-terminal resistance VT/(2*IB) sets the pole. With the 2.0 uA reference the eight codes place the ideal f0 from 0.62 to 4.9 MHz at 27 C, and the cell's own -90 degree point lies 8 to 10% below it (see Tuning). The conveyors sit inside the loop of a fully differential folded-cascode difference amplifier, after "Dual-Output All-Pass Filter Employing Fully-Differential Operational Amplifier and Current-Controlled Current Conveyor" (Biolkova, Kolka, Biolek), Section 2. The outputs have low impedance and follow the input common mode, so you can cascade cells. An offset servo nulls the differential offset at DC. A power-down input with a fast wake serves duty-cycled chains, and a test mode lets a tester read the offset and the bias current at the ATB pad.
 
 ## Block diagram
 
@@ -51,7 +51,7 @@ The subcircuit `palm_phase` (cells/palm_phase.spice) has its ports in the order 
 | analog supply vdd | 3.0 to 3.6 V |
 | logic supply dvdd | 1.2 V nominal, 1.08 to 1.32 V |
 | temperature | -20 to 85 C |
-| input common mode | VDD/2 |
+| input common mode | VDD/2, also while pd is high |
 | differential input | up to 10 mV peak for the THD of the table |
 | reference current into iref | 2.0 uA, from its own supply |
 | source resistance | 1 kOhm per input (the upstream stage) |
@@ -143,7 +143,7 @@ The drawn core is shown below: the capacitor pair, the conveyor pair and the op-
 
 ## Power-down and wake-up
 
-Drive pd high to power the cell down. The current from vdd and dvdd together falls to at most 0.033 uA (fast_hot), while the reference current keeps flowing into iref, because a switch that opened the pin would let the reference source drive it to a rail. In power-down each output and summing node is held at its own input pin, so the outputs follow the inputs and the next stage sees a defined level.
+Drive pd high to power the cell down. The current from vdd and dvdd together falls to at most 0.033 uA (fast_hot), while the reference current keeps flowing into iref, because a switch that opened the pin would let the reference source drive it to a rail. In power-down each output and summing node is held at its own input pin, so the outputs follow the inputs and the next stage sees a defined level. Keep the inputs at VDD/2 while pd is high. With the inputs held at 0 V, the HBT cascode of each input follower sees more than the 1.5 V limit.
 
 When pd falls, the cell reaches its steady gain and phase (within 0.5 dB and 3 degrees) within 3.29 us at slow_cold, 3.0 V and -20 C. For the first 2 to 3 us both outputs rise close to vdd in common mode while the amplifier's bias settles, so the next stage must tolerate its inputs near vdd for that time. The excursion pulls the offset servo's integrator away from its balance point, so 10 us after a wake the differential output still carries a DC of -62 to -89 mV over the corners, which the servo nulls over some hundred microseconds. If your demodulator is sensitive to DC, wait that long after a wake or block DC ahead of it. The length of the power-down does not add to this: the servo's integrator is held at its balance point while pd is high, and 10 us after the wake the output differs by -0.070 mV per second of power-down between a 20 us and a 10 ms power-down at fast_hot, where leakage is largest.
 
