@@ -129,7 +129,7 @@ You need ngspice 45 with its Icarus bridge for d_cosim, the IHP SG13G2 kit under
 | `make crossings` | each block's bench at five crossing corners, outside CI; writes doc/crossings.md |
 | `make startup-sweep` | the start-op bench over 30 mismatch samples at every corner, outside CI; writes doc/startup_sweep.md |
 
-CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool (ngspice with its Icarus bridge, signoff, KLayout with its Python module, Magic, Netgen, Icarus, Yosys, OpenROAD and the flow scripts), and runs `make test`. The last whole CI run on a clean clone (commit 8c8482a, with an empty HOME) took 27 minutes (1632 s) of wall time on 8 cores. The whole cell's `signoff run` took 1490 s of it for the rows and 57 s for the four planted faults; the mismatch samples of the start-op, start-up, offset and magnitude rows take about half of it. The crossing corners and the start-up sweep over every corner are make targets outside CI because of their run time.
+CI runs `.ci/run`, which installs Tcl, tcllib and make, checks every tool (ngspice with its Icarus bridge, signoff, KLayout with its Python module, Magic, Netgen, Icarus, Yosys, OpenROAD and the flow scripts), and runs `make test`. The last whole CI run on a clean clone (commit fc70280, with an empty HOME and nothing else running) took 31 minutes (1841 s) of wall time and 192 CPU-minutes (11498 s of user and system time) on 8 cores, above the budget of 190 CPU-minutes; the signoff/pending list carries it. The whole cell's `signoff run` took 1670 s of it for the rows and 60 s for the four planted faults. The crossing corners and the start-up sweep over every corner are make targets outside CI because of their run time.
 
 ## Layout of the repository
 
