@@ -264,5 +264,5 @@ row, bench or pending key named here is in ``signoff/palm_phase.toml``,
      - Documents gave the ideal f0 as the cell's (8 to 11% high), left power-down input level
        open (0 V gives Q5 3.04 V Vce).
      - minor
-     - Both now state the deficit and VDD/2 inputs while pd is high.
-     - Rows ``f0_ratio``, ``tune``.
+     - Both state the deficit and VDD/2 inputs in power-down.
+     - Row ``tune``; datasheet, Operating conditions.
