@@ -153,3 +153,4 @@ Only SIGNOFF PASS signs the cell off; this release ends with SIGNOFF OPEN. signo
 - the project row for the DC of vod 10 us after the first wake, where the wake's output excursion disturbs the servo (design notes, Whole cell);
 - one start at slow_cold in the start-up sweep outside CI that finds no operating point;
 - the stretch row f0 over temperature, 10.4% at worst against 5%, most of it the untrimmed f0 ratio.
+- the CPU time of CI, 192 CPU-minutes in the last clean-clone run against a budget of 190.
